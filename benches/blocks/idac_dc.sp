@@ -1,0 +1,78 @@
+idac block testbench
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+Iiu iu 0 DC 1.02u
+xidac vdd vss iu tune5 tune4 tune3 tune2 tune1 tune0 ioa iob ioc ios icm idac
+
+* ioa and iob held at the two ends of the compliance window
+vloada ioa 0 0.6
+etop top 0 vdd 0 1
+vloadb top iob 0.3
+
+* ioc into a stack of two diodes, as in the geometric-mean cell
+vsensec ioc loadc 0
+xloadc1 loadc loadc stackc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xloadc2 stackc stackc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ios and icm into single diodes
+vsenses ios loads 0
+xloads loads loads vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vsensecm icm loadcm 0
+xloadcm loadcm loadcm vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* tuning code from one swept source, decoded here to 0 or vdd on each pin
+vcode code 0 0
+btune5 drive5 0 v = v(vdd) * (floor(v(code) / 32 + 1m) - 2 * floor(v(code) / 64 + 1m))
+btune4 drive4 0 v = v(vdd) * (floor(v(code) / 16 + 1m) - 2 * floor(v(code) / 32 + 1m))
+btune3 drive3 0 v = v(vdd) * (floor(v(code) / 8 + 1m) - 2 * floor(v(code) / 16 + 1m))
+btune2 drive2 0 v = v(vdd) * (floor(v(code) / 4 + 1m) - 2 * floor(v(code) / 8 + 1m))
+btune1 drive1 0 v = v(vdd) * (floor(v(code) / 2 + 1m) - 2 * floor(v(code) / 4 + 1m))
+btune0 drive0 0 v = v(vdd) * (floor(v(code) + 1m) - 2 * floor(v(code) / 2 + 1m))
+rtune5 drive5 tune5 1k
+rtune4 drive4 tune4 1k
+rtune3 drive3 tune3 1k
+rtune2 drive2 tune2 1k
+rtune1 drive1 tune1 1k
+rtune0 drive0 tune0 1k
+
+.control
+* all codes at I(iu) of 0.70, 1.00 and 1.30 uA, the ends and middle of the fine range
+dc vcode 0 63 1 Iiu 0.70u 1.30u 0.30u
+let index = vector(192)
+let code = index - 64 * floor(index / 64 + 1m)
+let unit = (0.70u + 0.30u * floor(index / 64 + 1m)) / 14
+let ideal = (code + 2) * unit
+let steps = code + 2
+let ideal_cm = 2 * (steps - (steps - 14) * (steps gt 14)) * unit
+let ioa_error = 100 * vecmax(abs(i(vloada) / ideal - 1))
+let iob_error = 100 * vecmax(abs(-i(vloadb) / ideal - 1))
+let ioc_error = 100 * vecmax(abs(i(vsensec) / ideal - 1))
+let inside = v(ioc) le v(vdd) - 0.3
+let ioc_inside_error = 100 * vecmax(abs(i(vsensec) / ideal - 1) * inside)
+let ios_error = 100 * vecmax(abs(i(vsenses) / ideal - 1))
+let icm_error = 100 * vecmax(abs(i(vsensecm) / ideal_cm - 1))
+print ioa_error iob_error ioc_error ioc_inside_error ios_error icm_error
+let outputs = i(vloada) - i(vloadb) + i(vsensec) + i(vsenses) + i(vsensecm)
+let supply = -i(vvdd) - outputs
+let supply_current = supply[191]
+let ioc_top = v(ioc)[191]
+print supply_current ioc_top
+
+* all codes at 1.71 V and 1.89 V, I(iu) held at 1.02 uA
+dc vcode 0 63 1 vvdd 1.71 1.89 0.18
+let ideal = (v(code)[0,63] + 2) * 1.02u / 14
+let steps = v(code)[0,63] + 2
+let ideal_cm = 2 * (steps - (steps - 14) * (steps gt 14)) * 1.02u / 14
+let ia = i(vloada)
+let ib = -i(vloadb)
+let ic = i(vsensec)
+let is = i(vsenses)
+let icm = i(vsensecm)
+let ioa_supply = 100 * vecmax(abs(ia[64,127] - ia[0,63]) / ideal)
+let iob_supply = 100 * vecmax(abs(ib[64,127] - ib[0,63]) / ideal)
+let ioc_supply = 100 * vecmax(abs(ic[64,127] - ic[0,63]) / ideal)
+let ios_supply = 100 * vecmax(abs(is[64,127] - is[0,63]) / ideal)
+let icm_supply = 100 * vecmax(abs(icm[64,127] - icm[0,63]) / ideal_cm)
+print ioa_supply iob_supply ioc_supply ios_supply icm_supply
+.endc
+.end

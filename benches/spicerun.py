@@ -1,0 +1,107 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|no such vector")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def values(text):
+    found = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            found.setdefault(match[1], []).append(float(match[2]))
+    return found
+
+
+def failures(text):
+    return [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+
+
+def run(name, body, temp=None, vdd=None, extra=()):
+    """Run one deck in the sign-off run folder on the netlist under test; returns its printed values."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    lines = [f"* {name}", f".include {os.environ['SIGNOFF_HEADER']}"]
+
+    # a later .temp or .param overrides the header's
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    lines += list(extra)
+    lines += [f".include {os.environ['SIGNOFF_NETLIST']}",
+              f".include {ROOT}/cells/tomsqrtlowpass.spice",
+              f".include {ROOT}/benches/fixture.spice",
+              body, ".end"]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    problems = failures(log)
+    if done.returncode or problems:
+        raise SimulationError(f"{name}: ngspice exit {done.returncode}: {'; '.join(problems[:3])}")
+    return values(log)
+
+
+def one(found, name, deck):
+    if name not in found:
+        raise SimulationError(f"{deck} printed no {name}")
+    return found[name][-1]
+
+
+AC_CUTOFF = """vvdd vdd 0 {{vdd}}
+vsig sig 0 dc 0 ac 1
+xf vdd out vcm sig ti1 ti2 tio filter_copy tune={tune} fine={fine} vcode={vcode}
+.control
+ac dec 100 10k 20meg
+let gain = mag(v(out))
+meas ac g10k find gain at=10k
+let threshold = g10k/sqrt(2)
+meas ac f3db when gain=$&threshold fall=1
+print f3db
+.endc
+"""
+
+
+def cutoff(name, tune, fine, vcode, temp=None, vdd=None):
+    found = run(name, AC_CUTOFF.format(tune=tune, fine=fine, vcode=vcode), temp=temp, vdd=vdd)
+    return one(found, "f3db", name)
+
+
+TEST_MODE = """vvdd vdd 0 {{vdd}}
+vsig sig 0 0
+iti1 0 ti1 1u
+iti2 0 ti2x {i2}
+vti2 ti2x ti2 0
+vtio tio 0 0.9
+xf vdd out vcm sig ti1 ti2 tio filter_copy tune=12 fine={fine} vcode={vcode} tm=1
+.control
+{analysis}
+.endc
+"""
+
+
+def cell_error(name, vcode, fine=8, i2=10e-6, temp=None, vdd=None):
+    """Signed cell error in test mode at one point: I(tio) - sqrt(I1 I2), I1 = 1 uA."""
+    # the cell sinks its output from tio, so the current enters at the tester's plus terminal
+    analysis = "op\nlet iout = -i(vtio)\nprint iout"
+    found = run(name, TEST_MODE.format(i2=i2, fine=fine, vcode=vcode, analysis=analysis), temp=temp, vdd=vdd)
+    return one(found, "iout", name) - (1e-6 * i2) ** 0.5
+
+
+def triangle_error(name, vcode, fine=8, temp=None, vdd=None):
+    """Largest |I(tio) - sqrt(I1 I2)| with I1 = 1 uA and I2 stepped over 0 to 10 uA."""
+    analysis = ("dc iti2 0 10u 0.1u\n"
+                "let error = abs(-i(vtio) - sqrt(1e-6*abs(i(vti2))))\n"
+                "let worst = maximum(error)\nprint worst")
+    found = run(name, TEST_MODE.format(i2=0, fine=fine, vcode=vcode, analysis=analysis), temp=temp, vdd=vdd)
+    return one(found, "worst", name)
