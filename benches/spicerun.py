@@ -4,7 +4,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|no such vector")
 
 
@@ -58,9 +58,12 @@ def one(found, name, deck):
     return found[name][-1]
 
 
+STATE_GUESS = {**{code: (0.62, 0.56) for code in range(1, 12)}, 0: (0.52, 0.49), 12: (0.73, 0.64)}
+
 AC_CUTOFF = """vvdd vdd 0 {{vdd}}
 vsig sig 0 dc 0 ac 1
 xf vdd out vcm sig ti1 ti2 tio filter_copy tune={tune} fine={fine} vcode={vcode}
+.nodeset v(xf.xdut.v1)={v1} v(xf.xdut.v2)={v2}
 .control
 ac dec 100 10k 20meg
 let gain = mag(v(out))
@@ -73,7 +76,9 @@ print f3db
 
 
 def cutoff(name, tune, fine, vcode, temp=None, vdd=None):
-    found = run(name, AC_CUTOFF.format(tune=tune, fine=fine, vcode=vcode), temp=temp, vdd=vdd)
+    # the loop also has a false operating point, so the state nodes start near their intended levels
+    v1, v2 = STATE_GUESS[min(tune, 12)]
+    found = run(name, AC_CUTOFF.format(tune=tune, fine=fine, vcode=vcode, v1=v1, v2=v2), temp=temp, vdd=vdd)
     return one(found, "f3db", name)
 
 

@@ -30,8 +30,8 @@ xmsh y nsk vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=2 nf=1 ad=0.44 as=0.44 pd
 * one-way output: the diode at y can only sink, so a negative difference reads zero
 xmo y y vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 nf=5 ad=0.73 as=0.73 pd=7.9 ps=7.9
 xmoa o y vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 nf=5 ad=0.73 as=0.73 pd=7.9 ps=7.9
-* 7:5 copy for the damping path
-xmoq oq y vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=4 nf=7 ad=1.02 as=1.02 pd=11.0 ps=11.0
+* 3:2 copy for the damping path: 7:5 left 11% overshoot on a 100 mV step at code 12, and 8:5 lost its operating point at ss 0 C
+xmoq oq y vss vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=4 nf=7 ad=1.09 as=1.09 pd=11.6 ps=11.6
 
 * estimated wire load
 cw_io io vss 4f

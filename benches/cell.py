@@ -1,0 +1,30 @@
+import sys
+from pathlib import Path
+
+sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parent.parent)]
+
+import spicerun
+from trim import format_measurements, trim_vc
+
+
+def search(tag, temp=None, vdd=None):
+    def measure(kind, vc, fine):
+        return spicerun.cell_error(f"{tag}_vc{vc}", vc, fine, temp=temp, vdd=vdd)
+
+    vc, error, saturated, log = trim_vc(measure)
+    print(f"* vc search {tag}" + (" (saturated)" if saturated else ""))
+    print("\n".join("* " + line for line in format_measurements(log).splitlines()))
+    return vc
+
+
+# vc searched at the corner itself
+vc = search("corner")
+worst = spicerun.triangle_error("triangle_corner", vc)
+print(f"vc_code = {vc}")
+print(f"err_ua = {worst * 1e6:.6g}")
+
+# production code: searched at 27 C and 1.80 V on this process, then held at the corner
+held_vc = search("production", temp=27, vdd=1.80)
+held = spicerun.triangle_error("triangle_held", held_vc)
+print(f"held_vc_code = {held_vc}")
+print(f"held_err_ua = {held * 1e6:.6g}")
