@@ -104,9 +104,11 @@ def cell_error(name, vcode, fine=8, i2=10e-6, temp=None, vdd=None):
 
 
 def triangle_error(name, vcode, fine=8, temp=None, vdd=None):
-    """Largest |I(tio) - sqrt(I1 I2)| with I1 = 1 uA and I2 stepped over 0 to 10 uA."""
-    analysis = ("dc iti2 0 10u 0.1u\n"
+    """Largest |I(tio) - sqrt(I1 I2)| with I1 = 1 uA and I2 a 0 to 10 uA triangle."""
+    # 50 us a slope keeps the cell's own lag far below the limit
+    analysis = ("tran 20n 100u 0 50n\n"
                 "let error = abs(-i(vtio) - sqrt(1e-6*abs(i(vti2))))\n"
                 "let worst = maximum(error)\nprint worst")
-    found = run(name, TEST_MODE.format(i2=0, fine=fine, vcode=vcode, analysis=analysis), temp=temp, vdd=vdd)
+    source = "pwl(0 0 50u 10u 100u 0)"
+    found = run(name, TEST_MODE.format(i2=source, fine=fine, vcode=vcode, analysis=analysis), temp=temp, vdd=vdd)
     return one(found, "worst", name)

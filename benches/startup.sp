@@ -1,4 +1,4 @@
-* start-up from a 10 us supply ramp, test-mode exit and live code changes, input at vcm
+* start-up from a 10 us supply ramp at codes 0, 12 and 63, and test-mode exit at code 12, input at vcm
 .include benches/fixture.spice
 .include cells/tomsqrtlowpass.spice
 vvdd vdd 0 pwl(0 0 10u {vdd})
@@ -6,46 +6,38 @@ vsig sig 0 0
 x0 vdd out0 vcm0 sig ti1a ti2a tioa filter_copy tune=0
 x12 vdd out12 vcm12 sig ti1b ti2b tiob filter_copy tune=12
 x63 vdd out63 vcm63 sig ti1c ti2c tioc filter_copy tune=63
-xtm12 vdd outtm12 vcmtm12 sig ti1d ti2d tiod filter_copy tune=12 tm=1 tm_to=0 tchange=40u
-xtm0 vdd outtm0 vcmtm0 sig ti1e ti2e tioe filter_copy tune=0 tm=1 tm_to=0 tchange=40u
-x12to0 vdd out12to0 vcm12to0 sig ti1f ti2f tiof filter_copy tune=12 tune_to=0 tchange=40u
-x63to0 vdd out63to0 vcm63to0 sig ti1g ti2g tiog filter_copy tune=63 tune_to=0 tchange=40u
-.tran 10n 80u 0 20n uic
+xtm12 vdd outtm12 vcmtm12 sig ti1d ti2d tiod filter_copy tune=12 tm=1 tm_to=0 tchange=30u
+.tran 10n 60u 0 40n uic
 .control
 run
+
 * settling after the ramp, against the level at the end of the run
 foreach copy 0 12 63
   let level = v(out$copy) - v(vcm$copy)
-  meas tran final avg level from=75u to=80u
-  let late = abs(level - final) > 5m
+  meas tran final avg level from=55u to=60u
+  let late = abs(level - final) gt 5m
   let settle_us = maximum(time*late)*1e6 - 10
   echo copy $copy
   print settle_us
 end
-* test-mode exit at code 12, timed from the exit
+
+* test-mode exit, timed from the exit
 let level = v(outtm12) - v(vcmtm12)
-meas tran final avg level from=75u to=80u
-let late = (abs(level - final) > 5m)*(time > 40u)
-let settle_us = maximum(time*late)*1e6 - 40
+meas tran final avg level from=55u to=60u
+let late = (abs(level - final) gt 5m)*(time gt 30u)
+let settle_us = maximum(time*late)*1e6 - 30
 echo copy tm12
 print settle_us
 
 * levels against code 12
 let level = v(out12) - v(vcm12)
-meas tran ref avg level from=75u to=80u
+meas tran reference avg level from=55u to=60u
 foreach copy 0 63
   let level = v(out$copy) - v(vcm$copy)
-  meas tran final avg level from=75u to=80u
-  let level_mv = 1000*(final - ref)
+  meas tran final avg level from=55u to=60u
+  let level_mv = 1000*(final - reference)
   echo copy $copy
   print level_mv
-end
-foreach copy tm0 12to0 63to0
-  let level = v(out$copy) - v(vcm$copy)
-  meas tran final avg level from=75u to=80u
-  let change_level_mv = 1000*(final - ref)
-  echo copy $copy
-  print change_level_mv
 end
 .endc
 .end

@@ -8,9 +8,9 @@ xpcd oc oc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4
 xpcc v2 oc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * mim capacitors with a series res_high_po whose zero cancels the loop lag
-xc1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
 xr1 v1 t1 vss sky130_fd_pr__res_high_po w=0.35 l=5
-xc2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
 xr2 v2 t2 vss sky130_fd_pr__res_high_po w=0.35 l=5
 
 * estimated wire load

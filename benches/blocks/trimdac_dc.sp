@@ -22,7 +22,8 @@ rfine0 drive0 fine0 1k
 .control
 dc vfine 0 15 1
 let code = v(fine)
-let ideal = 1u * (0.70 + 0.04 * code)
+* 51 input units against 35 + 16 at mid scale
+let ideal = 1u * 50 / 51 * (0.70 + 0.04 * code)
 let iu = i(vdiode)
 let fine_error = 100 * vecmax(abs(iu / ideal - 1))
 let supply_current = vecmax(abs(i(vvdd)))
@@ -31,13 +32,13 @@ print fine_error supply_current
 * iu from vdd - 0.5 V to vdd - 0.9 V
 dc vfine 0 15 1 vdiode 0.5 0.9 0.4
 let iu = i(vdiode)
-let ideal = 1u * (0.70 + 0.04 * v(fine)[0,15])
+let ideal = 1u * 50 / 51 * (0.70 + 0.04 * v(fine)[0,15])
 let iu_compliance = 100 * vecmax(abs(iu[16,31] - iu[0,15]) / ideal)
 print iu_compliance
 
 dc vfine 0 15 1 vvdd 1.71 1.89 0.18
 let iu = i(vdiode)
-let ideal = 1u * (0.70 + 0.04 * v(fine)[0,15])
+let ideal = 1u * 50 / 51 * (0.70 + 0.04 * v(fine)[0,15])
 let iu_supply = 100 * vecmax(abs(iu[16,31] - iu[0,15]) / ideal)
 print iu_supply
 .endc
