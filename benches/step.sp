@@ -17,7 +17,7 @@ foreach code 0 12 63
   meas tran initial avg v(out$code) from=4u to=5u
   meas tran final avg v(out$code) from=28u to=30u
   meas tran peak max v(out$code) from=5u to=30u
-  let overshoot_pct = 100*(peak - final)/abs(final - initial)
+  let overshoot_pct = 100*(peak - final)/(abs(final - initial) + 1u)
   let swing_mv = 1000*(final - initial)
   echo code $code
   print overshoot_pct swing_mv

@@ -1,0 +1,75 @@
+# tomsqrtlowpass
+
+tomsqrtlowpass is a tunable second-order low-pass filter built in the square-root domain, a SKY130 hard macro with production trim. It is the anti-alias filter ahead of the ADC on a low-power mixed-signal chip. Its cutoff is 1.0 MHz after trim, tuned by a 6-bit code, from a single 1.71 to 1.89 V supply over 0 to 70 C. The filter follows "The second order low pass filter design with a novel higher precision square-root circuit" (S. Menekay, R. C. Tarcan, H. Kuntman), sections 2 and 3, with the geometric-mean cell in nfet_01v8_lvt.
+
+## Block diagram
+
+```
+ in --[sqlaw: M_U]--IU--[tmux]--> [gm_core A] --> [integ: PMOS turn] --> C1 (v1)
+                                                                          |
+ v1 --[sqlaw: M_1]--I1--> [gm_core C] --> [integ: PMOS turn] --> C2 (v2) --+--[buf]--> out (2 pF)
+                                                                 ^   ^
+ v2 --[sqlaw: M_2]--I2--> [gm_core B] --(1x, sinks from v1)------+   |
+                                      --(3:2, sinks from v2)---------+
+ iref -> [bias] -> [trimdac: Iu] -> [idac: Io = (tune + 2) Iu to cells A, B, C and their sink reference]
+                                    [idac: Icm = 2 min(tune + 2, 14) Iu] -> [sqlaw: replica] -> vcm
+ vc4..vc0 -> [vcdac] -> Vc (triode control device of every geometric-mean cell)
+ tm -> [tmux]: cell A to ti1, ti2 and tio
+```
+
+Three square-law converters turn the input and the two state voltages into currents Ix = beta (Vx - VT)^2. Each geometric-mean cell returns sqrt(Io Ix) = g (Vx - VT), so the integrators see g (U - V2) and g (V1 - VT) - (g/Q)(V2 - VT), with g = sqrt(Io beta). The cutoff therefore follows sqrt(Io), and Io is set by the tuning code and the fine trim.
+
+## Geometric-mean cell
+
+Each cell stacks a diode carrying Io on a diode carrying Ix, and an output stack at twice their beta carries I3 = (Io + Ix)/2 + sqrt(Io Ix). The upper devices sit in isolated p-wells with their bodies on their sources. Io is taken out again at the middle node, so the lower diode carries Ix alone. A half-size copy of that diode removes Ix/2, and a half-size copy of the Io sink removes Io/2, from a cascoded PMOS copy of I3. The difference flows into an NMOS diode, which can only sink, so a negative difference reads zero. A triode nfet_01v8_lvt under the Ix diode (and a half-size one under its copy) is gated by Vc. Its drop grows with Ix and cancels the loop's deficit at high current, which is the short-channel error that the paper's control device removes.
+
+## Ports
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| in | input | filter input around vcm, through the driver's source impedance |
+| out | output | buffered output, about v2 + 0.45 V at typical, loaded by the 2 pF sampling capacitor |
+| vcm | output | input common mode for the driver, from a replica converter at Icm; it moves with the tuning code |
+| iref | input | 1.0 uA drawn out of the pin |
+| tune5..tune0 | input | tuning code, Io = (tune + 2) Iu |
+| fine3..fine0 | input | fine trim, Iu = Iu,nom (0.70 + 0.04 fine), Iu,nom = 70 nA; mid scale 8 gives Io = 1.00 uA at code 12 |
+| vc4..vc0 | input | Vc string code, about 0.65 V (code 0) to 1.24 V (code 31) at typical; mid scale 16 |
+| tm | input | test mode: cell A leaves the filter and connects to ti1, ti2 and tio |
+| ti1, ti2 | input | test currents I1 and I2 pushed into cell A |
+| tio | output | cell A's output current, sunk from the tester, which holds the pin at 0.9 V |
+
+SPICE port order of `tomsqrtlowpass` (cells/tomsqrtlowpass.spice): vdd vss in out vcm iref tune5 .. tune0 fine3 .. fine0 vc4 .. vc0 tm ti1 ti2 tio.
+
+## Production trim
+
+The trim runs at 27 C and 1.80 V from a measurement function (trim/, `run_trim`). It first bisects the Vc code for the sign change of the cell error in test mode, with I1 = 1 uA, I2 = 10 uA and tio at 0.9 V, then takes the neighbour with the smaller error. With that code held it bisects the fine code for a 1.0 MHz cutoff at tuning code 12. Ties go to the lower code. A reading that is not a finite number, lies outside its plausible range or has the wrong slope stops the trim with no code. The trim bench (benches/trim_bench.py) runs this search on the simulated macro.
+
+## Results
+
+RESULTS
+
+Only rows printed as met are met. The list of what is not met or not built yet is signoff/pending, which CI prints. Design failures met so far are described in doc/, and the review table is doc/design_review.rst.
+
+## Tools
+
+The project needs ngspice (45 here), Python 3.11 with pytest, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository. `signoff run` runs every bench at the three corners and the mismatch rows at typical, and holds each figure to the specification. Its last line is the verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is in signoff/pending.
+
+| command | what it does |
+|---|---|
+| `make` | runs every bench at tt_027C_1v80 with `signoff sim` and prints the results table |
+| `make test` | runs pytest, then `signoff run signoff/tomsqrtlowpass.toml` |
+| `make blocks` | runs the block testbenches in benches/blocks/ at typical with scripts/blocksim |
+| `bash .ci/run` | what CI runs: installs what is missing, then `make test` |
+
+## Repository
+
+| path | content |
+|---|---|
+| cells/ | one hand-written subcircuit a file; cells/tomsqrtlowpass.spice is the top |
+| benches/ | sign-off decks, the command benches (offset, cell, trim) and benches/blocks/ for block testbenches |
+| trim/ | the production trim |
+| signoff/ | the sign-off configuration, the locked limits copy and the pending list |
+| tests/ | pytest, with its inputs in tests/cases/ |
+| doc/ | design review table and design failure notes |
+| scripts/ | scripts/blocksim for block testbenches, scripts/results_table.py for the table above |
