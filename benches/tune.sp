@@ -18,6 +18,10 @@ let gain63 = mag(v(out63))
 foreach code 0 12 63
   meas ac g$code find gain$code at=10k
 end
+* a copy on a false operating point has no -3 dB point; its cutoff then reads 0
+let f0 = 0
+let f12 = 0
+let f63 = 0
 let threshold = g0/sqrt(2)
 meas ac f0 when gain0=$&threshold fall=1
 let threshold = g12/sqrt(2)
