@@ -5,7 +5,7 @@ Symptom
 -------
 
 The 30-sample offset run at tt_027C_1v80 gave sigma = 55 mV (mean -/+ 3 sigma
-of -184 and +156 mV) against the 3 sigma limit of 15 mV. The plan's estimate
+of -184 and +156 mV) against the 3 sigma limit of 15 mV. The budget estimate
 was 5 to 8 mV.
 
 Cause

@@ -39,6 +39,8 @@ print(format_measurements(result.measurements))
 | `saturated` | either of the two above |
 | `measurements` | every reading in order, as `Measurement(kind, vc, fine, value)` |
 
+`trim_vc(measure, *, cell_error_slope=CELL_ERROR_SLOPE)` runs the first step alone and returns (vc, cell error, saturated, measurements). The cell bench uses it to search Vc at a corner.
+
 `format_measurements(measurements)` renders a reading log as a text table.
 
 | constant | value |
@@ -49,7 +51,7 @@ print(format_measurements(result.measurements))
 | `CUTOFF_MIN`, `CUTOFF_MAX` | 0.2e6 Hz, 5.0e6 Hz |
 | `FINE_MID` | 8 |
 
-The default slope is an assumption that must be confirmed once the cell design is settled.
+The default slope follows the cell: the Vc device sits under the Ix diode, so a higher Vc lowers its drop and the cell reads lower. At tt_027C_1v80 the test point (I1 = 1 uA, I2 = 10 uA) reads +1.08 uA at vc 0 and -0.37 uA at vc 31 (trim bench, schematic).
 
 ## Errors
 
