@@ -25,13 +25,13 @@ Findings on the plan
      - serious
      - Few mirrors per path, short PMOS copies with a cascode instead of long ones, damping copy set from the whole filter's AC run (3:2), series res_high_po with each MIM
      - ac bench, step bench, codes 0, 12, 63
-     - Peaking 0.12 dB at tt. The idac's output capacitance had added 14.8 dB (see the note on DAC output capacitance); fixed by output cascodes. Step overshoot at code 12 is listed in the README
+     - Peaking 0.12, 0.17 and 0.45 dB at tt, ss and ff. The idac's output capacitance had added 14.8 dB (see the note on DAC output capacitance); fixed by output cascodes. The 7:5 damping copy left 11% step overshoot at code 12, so it is 3:2
    * - 2
      - Offset budget with the kit's mismatch constants, 3 sigma of 15 mV over 30 samples
      - serious
      - Offset bench as a command bench, the sample against MC_MM_SWITCH=0, both from a transient
      - offset bench, 30 samples at tt
-     - See the README's offset row. The per-term split from block runs is not done yet
+     - Missed: sigma 55 mV. A .sens split over all 309 gates names the I3 copies of cells A and B (27 to 30 mV each); three recorded attempts are in the note on offset
    * - 3
      - A model with static parameters cannot agree within 3%
      - serious
@@ -55,7 +55,7 @@ Findings on the plan
      - serious
      - One-way output with the (Io + Ix)/2 subtraction taken from the input stack; Vc device under the Ix diode; Vc searched at each corner
      - gm_core_dc block bench, cell bench
-     - The one-way output holds the zero end (0.02 uA at Ix = 0.3 uA, block bench, tt). In test mode the cell error is still above 0.1 uA; see the README
+     - The one-way output holds the zero end (0.02 uA at Ix = 0.3 uA, block bench, tt). In test mode the error is 0.30 to 0.32 uA: 0.14 uA static near Ix = Io, the rest while the output leaves its clamp; the Vc range saturates at ff
    * - 7
      - Square-law design centre ignores moderate inversion
      - serious
@@ -117,4 +117,4 @@ Cases from the second review
      - moderate
      - Codes bench on the top-level netlist at all 64 codes; project rows tune_law and icm_law
      - codes bench
-     - See the README
+     - Io within -0.17 to +0.04% and Icm within 0.19 to 0.23% of their laws over all 64 codes at tt; one sweep point at ss reads a collapsed state (listed)

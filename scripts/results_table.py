@@ -50,7 +50,8 @@ def main(config, values_csv, run_name):
     print("|---|---|---|" + "---|" * len(CORNERS) + "---|")
     for row in rows(Path(config)):
         cells, status = [], "met"
-        corners = row.get("corners", CORNERS)
+        # a mismatch row runs at the typical corner alone
+        corners = row.get("corners", CORNERS[:1] if "samples" in row else CORNERS)
         for corner in CORNERS:
             values = figures.get((row["name"], corner), [])
             if corner not in corners:

@@ -47,9 +47,38 @@ The trim runs at 27 C and 1.80 V from a measurement function (trim/, `run_trim`)
 
 ## Results
 
-RESULTS
+Every row of the specification and the project's own rows, from the full sign-off run on the schematic netlists (`signoff run signoff/tomsqrtlowpass.toml`, 2026-12-22 23:42 UTC, 12 min 43 s on 8 cores, verdict SIGNOFF OPEN). Where a row holds several figures at a corner (tuning codes 0, 12 and 63, or supplies), the range is given. The table is generated from that run's values.csv by `python3 scripts/results_table.py`, and is not edited by hand.
 
-Only rows printed as met are met. The list of what is not met or not built yet is signoff/pending, which CI prints. Design failures met so far are described in doc/, and the review table is doc/design_review.rst.
+| Row | Limit | Unit | tt_027C_1v80 | ss_000C_1v71 | ff_070C_1v89 | Status |
+|---|---|---|---|---|---|---|
+| fc_typical | min 0.98, max 1.08 | MHz | 1.04 | not required | not required | met |
+| stopband | min 30 | dB | 44.07 | 49.42 | 39.6 | met |
+| stability | max 10 | % | 5.539 to 831.7 | 0 to 2300 | 8.428 to 158.3 | missed |
+| startup | max 20 | us | 1.735 to 50 | 1.992 to 43.15 | 0.5669 to 50 | missed |
+| fc_trimmed | min 0.97, max 1.03 | MHz | 0.9724 to 1.061 | 0.9879 to 1.05 | 0.9368 to 1.037 | missed |
+| fc_drift | min -15, max 15 | % | -0.3285 to -0.2579 | -1.488 to 0.1801 | -1.166 to 1.048 | met |
+| tune_ratio | min 5 |  | 6.742 | 0 | 3.885 | missed |
+| fc_code0 | max 0.5 | MHz | 0.4323 | 0.4651 | 1.3 | missed |
+| fc_code63 | min 2 | MHz | 2.477 | 1.713 | 2.905 | missed |
+| cell_error | max 0.1 | uA | 0.3051 | 0.3235 | 0.3033 | missed |
+| peaking | max 0.5 | dB | 0.1197 | 0.1555 | 0.4471 | met |
+| thd | max -35 | dBc | -41.26 | -30.19 | -39.01 | missed |
+| offset | min -15, max 15 | mV | -183.9 to 155.7 | not required | not required | missed |
+| startup_level | min -50, max 50 | mV | -195.5 to -11.2 | -315.5 to -4.94 | -16.88 to 55.59 | missed |
+| supply_current | max 400 | uA | 165.4 | not required | not required | met |
+| model_agreement | min -3, max 3 | % | no figure | no figure | no figure | no figure |
+| thd_stretch | max -40 | dBc | -41.26 | -30.19 | -39.01 | stretch, missed |
+| noise | max 300 | uVrms | 906.6 | 838.6 | 1045 | stretch, missed |
+| step_swing | min 90, max 110 | mV | -116.1 to 93.69 | 0 to 87.02 | 95.69 to 256.5 | missed |
+| code_change | min -50, max 50 | mV | 475.9 to 654 | -302.7 to 578.7 | 199.3 to 205.8 | missed |
+| cell_error_held | max 0.1 | uA | 0.3051 | 0.3781 | 0.339 | missed |
+| tune_law | min -2, max 2 | % | -0.1728 to 0.04454 | -100 to 0.04544 | -0.1148 to 0.06203 | missed |
+| icm_law | min -2, max 2 | % | 0.1938 to 0.2263 | -99.67 to 0.2211 | 0.1938 to 0.2356 | missed |
+| cell_slope | min 0 |  | -0.03942 to 0.144 | -0.06104 to 0.05232 | -0.0192 to 0.1864 | missed |
+
+Figures from the schematic netlists, run signoff run signoff/tomsqrtlowpass.toml of 2026-12-22, 23:42 UTC.
+
+Only rows printed as met are met, and no row is met at code 0, where the loop has no operating point (doc/failure_code0_weak_inversion.rst). The list of what is not met or not built yet is signoff/pending, which CI prints. Design failures met so far are described in doc/, and the review table is doc/design_review.rst.
 
 ## Tools
 
