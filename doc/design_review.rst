@@ -111,7 +111,7 @@ Cases from the second review
      - serious
      - Trim bench trims at 27 C and 1.80 V and prints code 12 at 1.71, the corner's own and 1.89 V; project row cell_error_held with the Vc code searched at 27 C and 1.80 V
      - trim and cell benches
-     - Confirmed: the trimmed cutoff moves by about 4% from 1.71 to 1.89 V at tt, so fc_trimmed misses at the supply ends
+     - Confirmed: the trimmed cutoff moves by about 4% from 1.71 to 1.89 V at tt, so fc_trimmed misses at the supply ends. At fixed Io the cell outputs rise 10 to 12% over that range (1.57 to 1.72 uA in cell A): the cascode of the I3 copy is biased from the ground-referenced Io sink node while its diode hangs from vdd. The fix left for the next round is to cascode both sides of that copy from one vdd-referenced bias
    * - 4
      - Only codes 0, 12 and 63 were run, so swapped DAC bits or a wrong Icm cap pass
      - moderate
