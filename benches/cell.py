@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -24,7 +25,10 @@ print(f"vc_code = {vc}")
 print(f"err_ua = {worst * 1e6:.6g}")
 
 # production code: searched at 27 C and 1.80 V on this process, then held at the corner
-held_vc = search("production", temp=27, vdd=1.80)
-held = spicerun.triangle_error("triangle_held", held_vc)
+if float(os.environ["SIGNOFF_TEMP"]) == 27 and float(os.environ["SIGNOFF_VDD"]) == 1.80:
+    held_vc, held = vc, worst
+else:
+    held_vc = search("production", temp=27, vdd=1.80)
+    held = spicerun.triangle_error("triangle_held", held_vc)
 print(f"held_vc_code = {held_vc}")
 print(f"held_err_ua = {held * 1e6:.6g}")

@@ -105,7 +105,7 @@ def cell_error(name, vcode, fine=8, i2=10e-6, temp=None, vdd=None):
 
 def triangle_error(name, vcode, fine=8, temp=None, vdd=None):
     """Largest |I(tio) - sqrt(I1 I2)| with I1 = 1 uA and I2 a 0 to 10 uA triangle."""
-    # 50 us a slope keeps the cell's own lag far below the limit
+    # 50 us a slope; near I2 = 0 the one-way output still lags while it leaves its clamp, and that counts
     analysis = ("tran 20n 100u 0 50n\n"
                 "let error = abs(-i(vtio) - sqrt(1e-6*abs(i(vti2))))\n"
                 "let worst = maximum(error)\nprint worst")

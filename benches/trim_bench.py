@@ -30,13 +30,15 @@ def held(name, tune, temp, vdd=None):
 
 
 # code 12 with the trim held, at both supply ends and the corner's own
-supplies = sorted({1.71, float(os.environ["SIGNOFF_VDD"]), 1.89})
-for vdd in supplies:
+corner_vdd = float(os.environ["SIGNOFF_VDD"])
+for vdd in sorted({1.71, corner_vdd, 1.89}):
+    fc12 = held(f"fc12_{vdd:.2f}", 12, TRIM_TEMP, vdd)
     print(f"* code 12 at {vdd:.2f} V")
-    print(f"fc12_mhz = {held(f'fc12_{vdd:.2f}', 12, TRIM_TEMP, vdd):.6g}")
+    print(f"fc12_mhz = {fc12:.6g}")
+    if vdd == corner_vdd:
+        reference = fc12
 
 # codes 0 and 63 at 27 C
-reference = held("fc12_27", 12, TRIM_TEMP)
 print(f"fc0_mhz = {held('fc0_27', 0, TRIM_TEMP):.6g}")
 print(f"fc63_mhz = {held('fc63_27', 63, TRIM_TEMP):.6g}")
 

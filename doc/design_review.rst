@@ -61,7 +61,7 @@ Findings on the plan
      - serious
      - Design centre taken from the whole filter's AC run
      - ac bench at tt
-     - 1.04 MHz at tt. The untrimmed cutoff spans 0.69 to 1.38 MHz over the three corners, wider than the trim window
+     - 1.04 MHz at tt. With Vc at mid scale the untrimmed cutoff spans 0.69 to 1.44 MHz over the three corners; the production trim, which also moves Vc, lands on fine codes 8, 5 and 1 at ss, tt and ff, the last near the end of its range
    * - 8
      - Noise estimate counted too few sources
      - moderate

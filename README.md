@@ -29,12 +29,12 @@ Each cell stacks a diode carrying Io on a diode carrying Ix, and an output stack
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | in | input | filter input around vcm, through the driver's source impedance |
-| out | output | buffered output, about v2 + 0.45 V at typical, loaded by the 2 pF sampling capacitor |
+| out | output | buffered output, about v2 + 0.46 V at typical (buf_tran block bench, schematic), loaded by the 2 pF sampling capacitor |
 | vcm | output | input common mode for the driver, from a replica converter at Icm; it moves with the tuning code |
 | iref | input | 1.0 uA drawn out of the pin |
 | tune5..tune0 | input | tuning code, Io = (tune + 2) Iu |
 | fine3..fine0 | input | fine trim, Iu = Iu,nom (0.70 + 0.04 fine), Iu,nom = 70 nA; mid scale 8 gives Io = 1.00 uA at code 12 |
-| vc4..vc0 | input | Vc string code, about 0.65 V (code 0) to 1.24 V (code 31) at typical; mid scale 16 |
+| vc4..vc0 | input | Vc string code, 0.650 V (code 0) to 1.243 V (code 31) at typical (vcdac_dc block bench, schematic); mid scale 16 |
 | tm | input | test mode: cell A leaves the filter and connects to ti1, ti2 and tio |
 | ti1, ti2 | input | test currents I1 and I2 pushed into cell A |
 | tio | output | cell A's output current, sunk from the tester, which holds the pin at 0.9 V |
