@@ -16,7 +16,14 @@ test:
 blocks:
 	@for deck in benches/blocks/*.sp; do scripts/blocksim $$deck tt 27 1.8 || exit 1; done
 
-thd-sweep trim-yield layout:
+layout:
+	mkdir -p build/layout
+	$${PYTHON_EXE:-python3} layout/gm_core.py build/layout/gm_core.gds
+	$${PYTHON_EXE:-python3} -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); view.load_layout(sys.argv[1], True); \
+		view.load_layer_props(sys.argv[2]); view.max_hier(); view.zoom_fit(); view.save_image(sys.argv[3], 1200, 500)' \
+		build/layout/gm_core.gds $$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/gm_core_layout.png
+
+thd-sweep trim-yield:
 	@echo "$@: not built yet, listed in signoff/pending" >&2; exit 1
 
 clean:

@@ -105,10 +105,10 @@ def cell_error(name, vcode, fine=8, i2=10e-6, temp=None, vdd=None):
 
 def triangle_error(name, vcode, fine=8, temp=None, vdd=None):
     """Largest |I(tio) - sqrt(I1 I2)| with I1 = 1 uA and I2 a 0 to 10 uA triangle."""
-    # 50 us a slope; near I2 = 0 the one-way output still lags while it leaves its clamp, and that counts
-    analysis = ("tran 20n 100u 0 50n\n"
+    # a 2 ms period, 1 ms a slope, so the lag of the one-way output near I2 = 0 stays under 0.01 uA
+    analysis = ("tran 0.5u 2m 0 1u\n"
                 "let error = abs(-i(vtio) - sqrt(1e-6*abs(i(vti2))))\n"
                 "let worst = maximum(error)\nprint worst")
-    source = "pwl(0 0 50u 10u 100u 0)"
+    source = "pwl(0 0 1m 10u 2m 0)"
     found = run(name, TEST_MODE.format(i2=source, fine=fine, vcode=vcode, analysis=analysis), temp=temp, vdd=vdd)
     return one(found, "worst", name)

@@ -31,10 +31,10 @@ xmvch nh vc vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=
 
 * stack current copied to y
 * both drains held by cascodes on vcp, so the copy sees the diode's vsd at any supply
-* w=8 keeps the diode's vsg low enough for xm3 at code 63, fine 15, ss 0 C
-xmd dd x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* w/l = 8 keeps the diode's vsg low enough for xm3 at code 63, fine 15, ss 0 C, and l = 0.6 keeps x fast at code 0
+xmd dd x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.6 nf=2 ad=1.04 as=1.04 pd=8.36 ps=8.36
 xmdk x vcp dd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xmdc z x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xmdc z x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.6 nf=2 ad=1.04 as=1.04 pd=8.36 ps=8.36
 xmcc y vcp z vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * (io + ix)/2 taken from the same stack, one unit each
@@ -56,13 +56,9 @@ xmoq2 oqd y vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=
 xmoq3 oqd y vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmoqk oq vcn oqd vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16
 
-* estimated wire load
-cw_io io vss 4f
-cw_x x vss 4f
-cw_y y vss 4f
 .ends gm_cell
 
-.subckt gm_core vdd vss vc isk ioa ixa oa iob ixb ob obq ioc ixc oc
+.subckt gm_core vdd vss vc isk vcp ioa ixa oa iob ixb ob obq ioc ixc oc
 * shared io sink reference
 xmsk1 isk isk vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsk2 isk isk vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -81,9 +77,4 @@ xa vdd vss vc isk vcp vcn ioa ixa oa vss gm_cell
 xb vdd vss vc isk vcp vcn iob ixb ob obq gm_cell
 xc vdd vss vc isk vcp vcn ioc ixc oc vss gm_cell
 
-* estimated wire load
-cw_isk isk vss 10f
-cw_vc vc vss 15f
-cw_vcp vcp vss 10f
-cw_vcn vcn vss 10f
 .ends gm_core

@@ -1,17 +1,22 @@
 * integ: integrating capacitors and the pmos mirrors that turn cells a and c into sources
 
-.subckt integ vdd vss oa oc v1 v2
+.subckt integ vdd vss vcp oa oc v1 v2
 * cell outputs sink, so a and c are turned round here; b sinks straight from v1 and v2
-xpad oa oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpac v1 oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpcd oc oc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpcc v2 oc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* both drains held by cascodes on vcp, so the copies do not move with the supply
+xpad oas oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpadk oa vcp oas vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xpac v1s oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpack v1 vcp v1s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xpcd ocs oc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcdk oc vcp ocs vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xpcc v2s oc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcck v2 vcp v2s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 
 * mim capacitors with a series res_high_po whose zero cancels the loop lag
-xc1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
-xr1 v1 t1 vss sky130_fd_pr__res_high_po w=0.35 l=5
-xc2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
-xr2 v2 t2 vss sky130_fd_pr__res_high_po w=0.35 l=5
+xc1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xr1 v1 t1 vss sky130_fd_pr__res_high_po w=0.35 l=15
+xc2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xr2 v2 t2 vss sky130_fd_pr__res_high_po w=0.35 l=15
 
 * estimated wire load
 cw_v1 v1 vss 15f

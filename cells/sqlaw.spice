@@ -1,6 +1,6 @@
 * sqlaw: square-law converters and the vcm replica
 
-.subckt sqlaw vdd vss in v1 v2 vcm ixa ixb ixc
+.subckt sqlaw vdd vss vcp in v1 v2 vcm ixa ixb ixc
 * converters, beta about 22 uA/V2, so vcm sits about 0.15 V above vt at code 12 with the lower icm
 * long l keeps the square law
 xmu du in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.86 l=4 nf=1 ad=0.25 as=0.25 pd=2.3 ps=2.3
@@ -8,12 +8,19 @@ xm1 d1 v1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.86 l=4 nf=1 ad=0.25 as=0.25 pd
 xm2 d2 v2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.86 l=4 nf=1 ad=0.25 as=0.25 pd=2.3 ps=2.3
 
 * pmos copies into the cells; small gates keep their poles well above the cutoff
-xpud du du vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpuc ixa du vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1d d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1c ixc d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2d d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2c ixb d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* both drains held by cascodes on vcp, sized for about half the cell's current density
+xpud dus du vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpudk du vcp dus vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xpuc cus du vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpuck ixa vcp cus vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xp1d d1s d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1dk d1 vcp d1s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xp1c c1s d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1ck ixc vcp c1s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xp2d d2s d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2dk d2 vcp d2s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xp2c c2s d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2ck ixb vcp c2s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * vcm replica of the converters; icm is pushed into vcm
 xmr vcm vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=0.86 l=4 nf=1 ad=0.25 as=0.25 pd=2.3 ps=2.3

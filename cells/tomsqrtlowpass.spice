@@ -9,10 +9,10 @@ xidac vdd vss iu tune5 tune4 tune3 tune2 tune1 tune0 ioa iob ioc isk vcm idac
 xvcdac vdd vss vbp vc4 vc3 vc2 vc1 vc0 vc vcdac
 
 * converters, cells and integrators
-xsqlaw vdd vss in v1 v2 vcm ixa ixb ixc sqlaw
+xsqlaw vdd vss vcp in v1 v2 vcm ixa ixb ixc sqlaw
 xtmux vdd vss tm ioa ixa oa_int ti1 ti2 tio io_a ix_a o_a tmux
-xgm_core vdd vss vc isk io_a ix_a o_a iob ixb v1 v2 ioc ixc oc gm_core
-xinteg vdd vss oa_int oc v1 v2 integ
+xgm_core vdd vss vc isk vcp io_a ix_a o_a iob ixb v1 v2 ioc ixc oc gm_core
+xinteg vdd vss vcp oa_int oc v1 v2 integ
 
 * output buffer
 xbuf vdd vss v2 out vbp buf

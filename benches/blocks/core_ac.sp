@@ -10,9 +10,9 @@ iicm vdd vcm {icmv}
 ein inx 0 vcm 0 1
 vin inx ins dc 0 ac 1
 rin ins in 1k
-xsq vdd 0 in v1 v2 vcm ixa ixb ixc sqlaw
-xgm vdd 0 vc isk ioa ixa oa iob ixb v1 v2 ioc ixc oc gm_core
-xint vdd 0 oa oc v1 v2 integ
+xsq vdd 0 vcp in v1 v2 vcm ixa ixb ixc sqlaw
+xgm vdd 0 vc isk vcp ioa ixa oa iob ixb v1 v2 ioc ixc oc gm_core
+xint vdd 0 vcp oa oc v1 v2 integ
 .control
 op
 print v(vcm) v(v1) v(v2) v(in)

@@ -16,7 +16,7 @@ iixc vdd ixc 1u
 vob ob 0 0.9
 vobq obq 0 0.7
 voc oc 0 0.9
-xdut vdd 0 vc isk ioa ixa oa iob ixb ob obq ioc ixc oc gm_core
+xdut vdd 0 vc isk vcp ioa ixa oa iob ixb ob obq ioc ixc oc gm_core
 .control
 foreach v 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.10 1.15 1.20 1.25
   alterparam vcv=$v
