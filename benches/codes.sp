@@ -37,8 +37,8 @@ let icm_at = @m.xdut.xsqlaw.xmr.msky130_fd_pr__nfet_01v8_lvt[id]
 let code = v(code)
 let unit = io_at[12]/14
 let io_law = (code + 2)*unit
-let capped = code ge 12
-let icm_law = 2*unit*((code + 2)*(1 - capped) + 14*capped)
+let capped = code ge 38
+let icm_law = unit*((code + 1.5)/2*(1 - capped) + 20*capped)
 let io_error = 100*(io_at/io_law - 1)
 let icm_error = 100*(icm_at/icm_law - 1)
 let io_err_pct = maximum(io_error)

@@ -4,8 +4,11 @@
 * stack devices are units of 1/2 so that the half copies match by count, not by width
 * input stack, io on top, ix at the bottom, w/l = 1 a device
 * bodies of the upper devices sit on their sources (isolated p-well) to keep body effect out of the loop
-xmt1 io io ix ix sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt2 io io ix ix sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the upper devices of both stacks are self-cascoded by a wide device on io, so xmt and xm3 see
+* nearly the same vds; with xm3 alone at vds near 1 V the stack read 8% high at code 0
+xmt1 t3 io ix ix sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt2 t3 io ix ix sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtk io io t3 ix sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb1 ix ix nb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmb2 ix ix nb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -14,10 +17,11 @@ xmsm1 ix nsk vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd
 xmsm2 ix nsk vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output stack at twice the input beta
-xm3a x io n4 n4 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3b x io n4 n4 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3c x io n4 n4 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3d x io n4 n4 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3a x3 io n4 n4 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3b x3 io n4 n4 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3c x3 io n4 n4 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3d x3 io n4 n4 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3k x io x3 n4 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xm4a n4 n4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm4b n4 n4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm4c n4 n4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -33,9 +37,9 @@ xmvch nh vc vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=
 * both drains held by cascodes on vcp, so the copy sees the diode's vsd at any supply
 * w/l = 8 keeps the diode's vsg low enough for xm3 at code 63, fine 15, ss 0 C, and l = 0.6 keeps x fast at code 0
 xmd dd x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.6 nf=2 ad=1.04 as=1.04 pd=8.36 ps=8.36
-xmdk x vcp dd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xmdk x vcp dd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
 xmdc z x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.6 nf=2 ad=1.04 as=1.04 pd=8.36 ps=8.36
-xmcc y vcp z vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xmcc y vcp z vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
 
 * (io + ix)/2 taken from the same stack, one unit each
 xmh y ix nh vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -4,18 +4,18 @@
 * cell outputs sink, so a and c are turned round here; b sinks straight from v1 and v2
 * both drains held by cascodes on vcp, so the copies do not move with the supply
 xpad oas oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpadk oa vcp oas vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xpadk oa vcp oas vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 xpac v1s oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpack v1 vcp v1s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xpack v1 vcp v1s vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 xpcd ocs oc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpcdk oc vcp ocs vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xpcdk oc vcp ocs vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 xpcc v2s oc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpcck v2 vcp v2s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xpcck v2 vcp v2s vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * mim capacitors with a series res_high_po whose zero cancels the loop lag
-xc1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
 xr1 v1 t1 vss sky130_fd_pr__res_high_po w=0.35 l=15
-xc2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xr2 v2 t2 vss sky130_fd_pr__res_high_po w=0.35 l=15
 
 * estimated wire load

@@ -5,7 +5,7 @@
 * bias and tuning currents
 xbias vdd vss iref vbp itrim bias
 xtrimdac vdd vss itrim iu fine3 fine2 fine1 fine0 trimdac
-xidac vdd vss iu tune5 tune4 tune3 tune2 tune1 tune0 ioa iob ioc isk vcm idac
+xidac vdd vss iu tune5 tune4 tune3 tune2 tune1 tune0 ioa iob ioc isk vcm ioz idac
 xvcdac vdd vss vbp vc4 vc3 vc2 vc1 vc0 vc vcdac
 
 * converters, cells and integrators
@@ -13,6 +13,9 @@ xsqlaw vdd vss vcp in v1 v2 vcm ixa ixb ixc sqlaw
 xtmux vdd vss tm ioa ixa oa_int ti1 ti2 tio io_a ix_a o_a tmux
 xgm_core vdd vss vc isk vcp io_a ix_a o_a iob ixb v1 v2 ioc ixc oc gm_core
 xinteg vdd vss vcp oa_int oc v1 v2 integ
+
+* offset loop
+xservo vdd vss in v2 v1 ioz vbp tm servo
 
 * output buffer
 xbuf vdd vss v2 out vbp buf
@@ -25,6 +28,7 @@ cw_ioa ioa vss 10f
 cw_iob iob vss 10f
 cw_ioc ioc vss 10f
 cw_isk isk vss 10f
+cw_ioz ioz vss 10f
 cw_vcm vcm vss 20f
 cw_vbp vbp vss 30f
 .ends tomsqrtlowpass

@@ -4,21 +4,23 @@ vvss vss 0 0
 Iref iref 0 DC 1u
 xbias vdd vss iref vbp itrim bias
 xtrimdac vdd vss itrim iu fine3 fine2 fine1 fine0 trimdac
-xidac vdd vss iu tune5 tune4 tune3 tune2 tune1 tune0 ioa iob ioc ios icm idac
+xidac vdd vss iu tune5 tune4 tune3 tune2 tune1 tune0 ioa iob ioc ios icm ioz idac
 
-* ioa and iob held at the two ends of the compliance window
-vloada ioa 0 0.6
+* ioa at the compliance limit, iob at the bottom of the cell window
 etop top 0 vdd 0 1
-vloadb top iob 0.3
+vloada top ioa 0.25
+vloadb iob 0 0.9
 
-* ioc into a stack of two diodes, ios and icm into single diodes
+* ioc into a stack of two diodes, ios as the cells' sink reference, ioz and icm into single diodes
 vsensec ioc loadc 0
 xloadc1 loadc loadc stackc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xloadc2 stackc stackc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vsenses ios loads 0
-xloads loads loads vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xloads loads loads vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16
+vsensez ioz loadz 0
+xloadz loadz loadz vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vsensecm icm loadcm 0
-xloadcm loadcm loadcm vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xloadcm loadcm loadcm vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=4 nf=1 ad=0.51 as=0.51 pd=4.08 ps=4.08
 
 * fine code from one source, tuning code swept
 vfine fine 0 15
@@ -52,14 +54,15 @@ let code = index - 64 * floor(index / 64 + 1m)
 let fine = 15 * floor(index / 64 + 1m)
 let unit = 1u * (0.70 + 0.04 * fine) / 14
 let ideal = (code + 2) * unit
-let steps = code + 2
-let ideal_cm = 2 * (steps - (steps - 14) * (steps gt 14)) * unit
-let ioa_error = 100 * vecmax(abs(i(vloada) / ideal - 1))
-let iob_error = 100 * vecmax(abs(-i(vloadb) / ideal - 1))
+let capped = code ge 38
+let ideal_cm = unit * ((code + 1.5) / 2 * (1 - capped) + 20 * capped)
+let ioa_error = 100 * vecmax(abs(-i(vloada) / ideal - 1))
+let iob_error = 100 * vecmax(abs(i(vloadb) / ideal - 1))
 let ios_error = 100 * vecmax(abs(i(vsenses) / ideal - 1))
+let ioz_error = 100 * vecmax(abs(i(vsensez) / ideal - 1))
 let icm_error = 100 * vecmax(abs(i(vsensecm) / ideal_cm - 1))
-print ioa_error iob_error ios_error icm_error
-let outputs = i(vloada) - i(vloadb) + i(vsensec) + i(vsenses) + i(vsensecm)
+print ioa_error iob_error ios_error ioz_error icm_error
+let outputs = -i(vloada) + i(vloadb) + i(vsensec) + i(vsenses) + i(vsensez) + i(vsensecm)
 let supply = -i(vvdd) - outputs
 let supply_current = supply[127]
 print supply_current
@@ -68,16 +71,19 @@ print supply_current
 alter vfine dc = 8
 dc vcode 0 63 1 vvdd 1.71 1.89 0.18
 let ideal = (v(code)[0,63] + 2) * 1.02u / 14
-let steps = v(code)[0,63] + 2
-let ideal_cm = 2 * (steps - (steps - 14) * (steps gt 14)) * 1.02u / 14
-let ia = i(vloada)
-let ib = -i(vloadb)
+let steps = v(code)[0,63]
+let capped = steps ge 38
+let ideal_cm = 1.02u / 14 * ((steps + 1.5) / 2 * (1 - capped) + 20 * capped)
+let ia = -i(vloada)
+let ib = i(vloadb)
 let is = i(vsenses)
+let iz = i(vsensez)
 let icm = i(vsensecm)
 let ioa_supply = 100 * vecmax(abs(ia[64,127] - ia[0,63]) / ideal)
 let iob_supply = 100 * vecmax(abs(ib[64,127] - ib[0,63]) / ideal)
 let ios_supply = 100 * vecmax(abs(is[64,127] - is[0,63]) / ideal)
+let ioz_supply = 100 * vecmax(abs(iz[64,127] - iz[0,63]) / ideal)
 let icm_supply = 100 * vecmax(abs(icm[64,127] - icm[0,63]) / ideal_cm)
-print ioa_supply iob_supply ios_supply icm_supply
+print ioa_supply iob_supply ios_supply ioz_supply icm_supply
 .endc
 .end

@@ -2,23 +2,29 @@ idac block testbench
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 Iiu iu 0 DC 1.02u
-xidac vdd vss iu tune5 tune4 tune3 tune2 tune1 tune0 ioa iob ioc ios icm idac
+xidac vdd vss iu tune5 tune4 tune3 tune2 tune1 tune0 ioa iob ioc ios icm ioz idac
 
-* ioa and iob held at the two ends of the compliance window
-vloada ioa 0 0.6
+* mode 0: ioa at vdd - 0.25 V, iob at 0.9 V, ioc into its diode stack
+* mode 1: iob and ioc forced to the ioa level for the compliance sweep
+vmode mode 0 0
 etop top 0 vdd 0 1
-vloadb top iob 0.3
-
-* ioc into a stack of two diodes, as in the geometric-mean cell
+vloada top ioa dc 0.25 ac 1
+vloadb iob forceb 0
+bforceb forceb 0 v = (1 - v(mode)) * 0.9 + v(mode) * v(ioa)
 vsensec ioc loadc 0
+bforcec loadc 0 i = v(mode) * 10 * (v(loadc) - v(ioa))
+
+* ioc stack of two diodes, as in the geometric-mean cell
 xloadc1 loadc loadc stackc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xloadc2 stackc stackc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ios and icm into single diodes
+* ios as the cells' sink reference, ioz and icm into single diodes
 vsenses ios loads 0
-xloads loads loads vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xloads loads loads vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16
+vsensez ioz loadz 0
+xloadz loadz loadz vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vsensecm icm loadcm 0
-xloadcm loadcm loadcm vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xloadcm loadcm loadcm vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=4 nf=1 ad=0.51 as=0.51 pd=4.08 ps=4.08
 
 * tuning code from one swept source, decoded here to 0 or vdd on each pin
 vcode code 0 0
@@ -42,37 +48,67 @@ let index = vector(192)
 let code = index - 64 * floor(index / 64 + 1m)
 let unit = (0.70u + 0.30u * floor(index / 64 + 1m)) / 14
 let ideal = (code + 2) * unit
-let steps = code + 2
-let ideal_cm = 2 * (steps - (steps - 14) * (steps gt 14)) * unit
-let ioa_error = 100 * vecmax(abs(i(vloada) / ideal - 1))
-let iob_error = 100 * vecmax(abs(-i(vloadb) / ideal - 1))
-let ioc_error = 100 * vecmax(abs(i(vsensec) / ideal - 1))
-let inside = v(ioc) le v(vdd) - 0.3
-let ioc_inside_error = 100 * vecmax(abs(i(vsensec) / ideal - 1) * inside)
+let capped = code ge 38
+let ideal_cm = unit * ((code + 1.5) / 2 * (1 - capped) + 20 * capped)
+let ioa_error = 100 * vecmax(abs(-i(vloada) / ideal - 1))
+let iob_error = 100 * vecmax(abs(i(vloadb) / ideal - 1))
+let inside = v(ioc) le v(vdd) - 0.25
+let ioc_error = 100 * vecmax(abs(i(vsensec) / ideal - 1) * inside)
 let ios_error = 100 * vecmax(abs(i(vsenses) / ideal - 1))
+let ioz_error = 100 * vecmax(abs(i(vsensez) / ideal - 1))
 let icm_error = 100 * vecmax(abs(i(vsensecm) / ideal_cm - 1))
-print ioa_error iob_error ioc_error ioc_inside_error ios_error icm_error
-let outputs = i(vloada) - i(vloadb) + i(vsensec) + i(vsenses) + i(vsensecm)
+print ioa_error iob_error ioc_error ios_error ioz_error icm_error
+let outputs = -i(vloada) + i(vloadb) + i(vsensec) + i(vsenses) + i(vsensez) + i(vsensecm)
 let supply = -i(vvdd) - outputs
 let supply_current = supply[191]
 let ioc_top = v(ioc)[191]
-print supply_current ioc_top
+let vcasc_drop = v(vdd)[191] - v(xidac.vcasc)[191]
+print supply_current ioc_top vcasc_drop
 
 * all codes at 1.71 V and 1.89 V, I(iu) held at 1.02 uA
+alter Iiu dc = 1.02u
 dc vcode 0 63 1 vvdd 1.71 1.89 0.18
 let ideal = (v(code)[0,63] + 2) * 1.02u / 14
-let steps = v(code)[0,63] + 2
-let ideal_cm = 2 * (steps - (steps - 14) * (steps gt 14)) * 1.02u / 14
-let ia = i(vloada)
-let ib = -i(vloadb)
-let ic = i(vsensec)
+let steps = v(code)[0,63]
+let capped = steps ge 38
+let ideal_cm = 1.02u / 14 * ((steps + 1.5) / 2 * (1 - capped) + 20 * capped)
+let ia = -i(vloada)
+let ib = i(vloadb)
 let is = i(vsenses)
+let iz = i(vsensez)
 let icm = i(vsensecm)
 let ioa_supply = 100 * vecmax(abs(ia[64,127] - ia[0,63]) / ideal)
 let iob_supply = 100 * vecmax(abs(ib[64,127] - ib[0,63]) / ideal)
-let ioc_supply = 100 * vecmax(abs(ic[64,127] - ic[0,63]) / ideal)
 let ios_supply = 100 * vecmax(abs(is[64,127] - is[0,63]) / ideal)
+let ioz_supply = 100 * vecmax(abs(iz[64,127] - iz[0,63]) / ideal)
 let icm_supply = 100 * vecmax(abs(icm[64,127] - icm[0,63]) / ideal_cm)
-print ioa_supply iob_supply ioc_supply ios_supply icm_supply
+print ioa_supply iob_supply ios_supply ioz_supply icm_supply
+
+* ioa capacitance at 1 MHz, codes 12 and 63
+alter Iiu dc = 1.00u
+alter vcode dc = 12
+ac lin 1 1e6 1e6
+let ioa_cap_12 = 1e15 * abs(imag(i(vloada))) / (2 * pi * 1e6)
+print ioa_cap_12
+alter vcode dc = 63
+ac lin 1 1e6 1e6
+let ioa_cap_63 = 1e15 * abs(imag(i(vloada))) / (2 * pi * 1e6)
+print ioa_cap_63
+
+* compliance at code 63 and 1.30 uA, ioa, iob and ioc swept together towards vdd
+alter Iiu dc = 1.30u
+alter vmode dc = 1
+dc vloada 0.50 0.10 -0.005
+let ideal = 65 * 1.30u / 14
+let drop = v(vdd) - v(ioa)
+let worst = abs(-i(vloada) / ideal - 1)
+let worst = worst + (abs(i(vloadb) / ideal - 1) - worst) * (abs(i(vloadb) / ideal - 1) gt worst)
+let worst = worst + (abs(i(vsensec) / ideal - 1) - worst) * (abs(i(vsensec) / ideal - 1) gt worst)
+let ioa_at_250mv = 100 * (-i(vloada)[50] / ideal - 1)
+let iob_at_250mv = 100 * (i(vloadb)[50] / ideal - 1)
+let ioc_at_250mv = 100 * (i(vsensec)[50] / ideal - 1)
+print ioa_at_250mv iob_at_250mv ioc_at_250mv
+let compliance = vecmin(drop + 10 * (worst gt 0.01))
+print compliance
 .endc
 .end
