@@ -6,9 +6,6 @@ vsig sig 0 0
 x12to0 vdd out12to0 vcm12to0 sig ti1a ti2a tioa filter_copy tune=12 tune_to=0 tchange=5u
 x63to0 vdd out63to0 vcm63to0 sig ti1b ti2b tiob filter_copy tune=63 tune_to=0 tchange=5u
 xtm0 vdd outtm0 vcmtm0 sig ti1c ti2c tioc filter_copy tune=0 tm=1 tm_to=0 tchange=5u
-* state nodes start near their intended levels, since the loop also has a false operating point
-.nodeset v(x12to0.xdut.v1)=0.73 v(x12to0.xdut.v2)=0.64
-.nodeset v(x63to0.xdut.v1)=0.73 v(x63to0.xdut.v2)=0.64
 .tran 10n 40u 0 40n
 .control
 run

@@ -4,8 +4,6 @@
 vvdd vdd 0 {vdd}
 vsig sig 0 0
 xf vdd out vcm sig ti1 ti2 tio filter_copy tune=63 fine=15 vcode=16
-* state nodes start near their intended levels, since the loop also has a false operating point
-.nodeset v(xf.xdut.v1)=0.73 v(xf.xdut.v2)=0.64
 .tran 10n 4u
 .meas tran idd avg i(vvdd) from=2u to=4u
 .meas tran idd_ua param='-idd*1e6'

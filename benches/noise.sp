@@ -4,8 +4,6 @@
 vvdd vdd 0 {vdd}
 vsig sig 0 dc 0 ac 1
 xf vdd out vcm sig ti1 ti2 tio filter_copy tune=12
-* state nodes start near their intended levels, since the loop also has a false operating point
-.nodeset v(xf.xdut.v1)=0.73 v(xf.xdut.v2)=0.64
 .control
 noise v(out) vsig dec 20 1k 2meg
 setplot noise2

@@ -5,12 +5,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import spicerun
 
-LEVEL = """vvdd vdd 0 {vdd}
+# offset loop settles with a time constant near 60 us at code 12; the run covers its
+# release 28 us after the supply ramp and seven time constants after that, with room for
+# a large sample whose integrator slews before it settles
+SETTLED = 560e-6
+
+LEVEL = f"""vvdd vdd 0 pwl(0 0 10u {{vdd}})
 vsig sig 0 0
 xf vdd out vcm sig ti1 ti2 tio filter_copy tune=12
-.nodeset v(xf.xdut.v1)=0.73 v(xf.xdut.v2)=0.64
-.tran 20n 12u
-.meas tran level avg par('v(out)-v(vcm)') from=10u to=12u
+.control
+save v(out) v(vcm) {spicerun.SERVO_SOURCE.format(copy="xf")} {spicerun.SERVO_SINK.format(copy="xf")}
+tran 50n {SETTLED} 0 100n uic
+let level = v(out) - v(vcm)
+let servo = {spicerun.servo_current("xf")}
+meas tran final avg level from={SETTLED - 20e-6} to={SETTLED}
+meas tran correction avg servo from={SETTLED - 20e-6} to={SETTLED}
+meas tran early avg level from={SETTLED - 80e-6} to={SETTLED - 60e-6}
+print final correction early
+.endc
 """
 
 GAIN = """vvdd vdd 0 {vdd}
@@ -18,21 +30,25 @@ vlow low 0 0
 vhigh high 0 10m
 xa vdd outa vcma low ti1a ti2a tioa filter_copy tune=12
 xb vdd outb vcmb high ti1b ti2b tiob filter_copy tune=12
-.nodeset v(xa.xdut.v1)=0.73 v(xa.xdut.v2)=0.64 v(xb.xdut.v1)=0.73 v(xb.xdut.v2)=0.64
-.tran 20n 12u
-.meas tran level avg par('v(outa)-v(vcma)') from=10u to=12u
-.meas tran shift avg par('v(outb)-v(outa)') from=10u to=12u
+.tran 100n 20u
+.meas tran level avg par('v(outa)-v(vcma)') from=15u to=20u
+.meas tran shift avg par('v(outb)-v(outa)') from=15u to=20u
 """
 
-# the sample as drawn, then the same deck with mismatch switched off
-sample = spicerun.one(spicerun.run("sample", LEVEL), "level", "sample")
+# the sample as drawn from power-up, then the mismatch-free part from its operating point
+sample = spicerun.run("sample", LEVEL)
+level = spicerun.one(sample, "final", "sample")
+correction = spicerun.one(sample, "correction", "sample")
+early = spicerun.one(sample, "early", "sample")
 nominal = spicerun.run("nominal", GAIN, extra=[".param MC_MM_SWITCH=0"])
-level = spicerun.one(nominal, "level", "nominal")
+reference = spicerun.one(nominal, "level", "nominal")
 gain = spicerun.one(nominal, "shift", "nominal") / 10e-3
 if not 0.5 < gain < 1.5:
     raise SystemExit(f"dc gain {gain:.3f} is implausible, so the offset cannot be referred to the input")
 
-print(f"level_mv = {sample * 1e3:.6g}")
-print(f"nominal_level_mv = {level * 1e3:.6g}")
+print(f"level_mv = {level * 1e3:.6g}")
+print(f"nominal_level_mv = {reference * 1e3:.6g}")
 print(f"gain = {gain:.6g}")
-print(f"dev_mv = {(sample - level) / gain * 1e3:.6g}")
+print(f"servo_ua = {correction * 1e6:.6g}")
+print(f"drift_mv = {(level - early) * 1e3:.6g}")
+print(f"dev_mv = {(level - reference) / gain * 1e3:.6g}")

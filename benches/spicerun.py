@@ -52,18 +52,24 @@ def run(name, body, temp=None, vdd=None, extra=()):
     return values(log)
 
 
+# current that the offset loop pushes into v1, from its two output cascodes
+SERVO_SOURCE = "@m.{copy}.xdut.xservo.xcasc_source.msky130_fd_pr__pfet_01v8_lvt[id]"
+SERVO_SINK = "@m.{copy}.xdut.xservo.xcasc_sink.msky130_fd_pr__nfet_01v8_lvt[id]"
+
+
+def servo_current(copy):
+    return f"({SERVO_SOURCE.format(copy=copy)} - {SERVO_SINK.format(copy=copy)})"
+
+
 def one(found, name, deck):
     if name not in found:
         raise SimulationError(f"{deck} printed no {name}")
     return found[name][-1]
 
 
-STATE_GUESS = {**{code: (0.62, 0.56) for code in range(1, 12)}, 0: (0.52, 0.49), 12: (0.73, 0.64)}
-
 AC_CUTOFF = """vvdd vdd 0 {{vdd}}
 vsig sig 0 dc 0 ac 1
 xf vdd out vcm sig ti1 ti2 tio filter_copy tune={tune} fine={fine} vcode={vcode}
-.nodeset v(xf.xdut.v1)={v1} v(xf.xdut.v2)={v2}
 .control
 ac dec 100 10k 20meg
 let gain = mag(v(out))
@@ -76,9 +82,7 @@ print f3db
 
 
 def cutoff(name, tune, fine, vcode, temp=None, vdd=None):
-    # the loop also has a false operating point, so the state nodes start near their intended levels
-    v1, v2 = STATE_GUESS[min(tune, 12)]
-    found = run(name, AC_CUTOFF.format(tune=tune, fine=fine, vcode=vcode, v1=v1, v2=v2), temp=temp, vdd=vdd)
+    found = run(name, AC_CUTOFF.format(tune=tune, fine=fine, vcode=vcode), temp=temp, vdd=vdd)
     return one(found, "f3db", name)
 
 

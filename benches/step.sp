@@ -6,10 +6,6 @@ vsig sig 0 pwl(0 -50m 5u -50m 5.001u 50m)
 x0 vdd out0 vcm0 sig ti1a ti2a tioa filter_copy tune=0
 x12 vdd out12 vcm12 sig ti1b ti2b tiob filter_copy tune=12
 x63 vdd out63 vcm63 sig ti1c ti2c tioc filter_copy tune=63
-* state nodes start near their intended levels, since the loop also has a false operating point
-.nodeset v(x0.xdut.v1)=0.52 v(x0.xdut.v2)=0.49
-.nodeset v(x12.xdut.v1)=0.73 v(x12.xdut.v2)=0.64
-.nodeset v(x63.xdut.v1)=0.73 v(x63.xdut.v2)=0.64
 .tran 5n 30u 0 10n
 .control
 run

@@ -5,8 +5,6 @@
 vvdd vdd 0 {vdd}
 vsig sig 0 sin(0 50m {fin})
 xf vdd out vcm sig ti1 ti2 tio filter_copy tune=12
-* state nodes start near their intended levels, since the loop also has a false operating point
-.nodeset v(xf.xdut.v1)=0.73 v(xf.xdut.v2)=0.64
 
 * fourier terms over two whole periods after settling
 bs1 s1 0 v={v(out)*sin(2*pi*fin*time)}

@@ -9,18 +9,16 @@ xtail3 tail3 vbp tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 nf=1 ad=0.159
 xtail4 tail4 vbp tail3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 xtail5 tail vbp tail4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 
-* input filters, 200 kohm and 1 pF
+* input filter, 200 kohm and 1 pF on the in side only
 * the pair's gates and its floating tail couple in to v2 at high frequency, which left the
-* filter only 16 dB down at 10 MHz; the filters also hide the pair's gate capacitance from v2
+* filter only 16 dB down at 10 MHz; a filter on the v2 side would load v2 near f0
 xfilter_in in gate_in vss sky130_fd_pr__res_high_po w=0.35 l=215
 xfilter_in_cap gate_in vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xfilter_v2 v2 gate_v2 vss sky130_fd_pr__res_high_po w=0.35 l=215
-xfilter_v2_cap gate_v2 vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * input pair, 85 um2 a device for 1.7 mV offset sigma
 * bodies on the common source so the gates work down to 0.45 V
 xpair_in amp gate_in tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=8.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xpair_v2 mirror gate_v2 tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=8.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xpair_v2 mirror v2 tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=8.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * load mirror, diode on the v2 side
 * 80 um2 a device holds its share of the offset near 1 mV

@@ -220,15 +220,16 @@ def stack_row():
 def pocket_row():
     row = Row("pocket", "n", order=("ix", "x", "*", "io", "n4"))
     for cell in CELLS:
-        n4, ix, io, x = (net(name, cell) for name in ("n4", "ix", "io", "x"))
+        n4, ix, io, x, x3, t3 = (net(name, cell) for name in ("n4", "ix", "io", "x", "x3", "t3"))
 
         # the row's end dummies sit in the outer pockets of cells a and c, tied to n4
-        first = strip(1, 2, [n4, n4, x, n4], [n4, io, io]) if cell == "a" else strip(1, 2, [n4, x, n4], [io, io])
-        last = strip(1, 2, [n4, x, n4, n4], [io, io, n4]) if cell == "c" else strip(1, 2, [n4, x, n4], [io, io])
+        # each outer pocket holds one finger of the output cascode xm3k, the middle one xmtk
+        first = strip(1, 2, [n4, n4, x3, n4], [n4, io, io]) if cell == "a" else strip(1, 2, [n4, x3, n4], [io, io])
+        last = strip(1, 2, [n4, x3, n4, n4], [io, io, n4]) if cell == "c" else strip(1, 2, [n4, x3, n4], [io, io])
         row.segment(cell, [
-            pocket(tap(n4), first),
-            pocket(tap(ix), strip(1, 2, [ix, io, ix], [io, io])),
-            pocket(last, tap(n4)),
+            pocket(tap(n4), first, strip(4, 0.6, [x3, x], [io])),
+            pocket(tap(ix), strip(1, 2, [ix, t3, ix], [io, io]), strip(4, 0.6, [t3, io], [io])),
+            pocket(strip(4, 0.6, [x, x3], [io]), last, tap(n4)),
         ])
     return row
 
@@ -239,9 +240,11 @@ def pmos_row():
         dd, z, x, y = (net(name, cell) for name in ("dd", "z", "x", "y"))
         row.segment(cell, [
             tap("vdd"),
-            strip(8, 1, [dd, x, dd], ["vcp", "vcp"]),
-            strip(8, 1, [z, y, z, y, z], ["vcp"] * 4),
-            strip(8, 1, [dd, x, dd], ["vcp", "vcp"]),
+            strip(8, 2, [dd, x, dd, x, dd], ["vcp"] * 4),
+            tap("vdd"),
+            strip(8, 2, [z, y, z, y, z, y, z, y, z], ["vcp"] * 8),
+            tap("vdd"),
+            strip(8, 2, [dd, x, dd, x, dd], ["vcp"] * 4),
             strip(2.4, 0.6, [dd, "vdd", z, "vdd", dd], [x] * 4),
             tap("vdd"),
         ])
