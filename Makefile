@@ -1,20 +1,27 @@
 CONFIG := signoff/tomsqrtlowpass.toml
 CORNER := tt_027C_1v80
-BENCHES := ac tune thd step startup idd noise offset cell trim
+BENCHES := ac tune thd step startup change idd noise codes slope step0 lift offset cell trim
 PYTHON ?= python3
 
-.PHONY: sim test signoff blocks thd-sweep trim-yield layout clean
+.PHONY: sim test signoff blocks headroom crossings thd-sweep trim-yield layout clean
 
-sim:
+sim: layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 	@cat build/signoff/tomsqrtlowpass.sim.*/spec/table.md 2>/dev/null || true
 
-test:
+test: layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/gm_core.toml
 	signoff run $(CONFIG)
 
 blocks:
 	@for deck in benches/blocks/*.sp; do scripts/blocksim $$deck tt 27 1.8 || exit 1; done
+
+headroom:
+	$(PYTHON) scripts/headroom.py 14
+
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 layout:
 	mkdir -p build/layout

@@ -159,6 +159,11 @@ cw_gatecap gatecap vss 5f
 xref ref_drain iu vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=56 m=56
 * one lvt 2/1 finger a quarter unit, in weak inversion, so ref_drain sits about 0.1 V below vdd
 xref_casc iu vcasc ref_drain vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=56 m=56
+* gate line held down on the supply ramp
+* the unit gates couple iu up with vdd, and at code 63 the reference's 1 uA then needs about 17 us
+* to pull their 28 pF back down. this capacitance to vss keeps iu near its final level on the ramp;
+* a line that starts too low recovers fast, because the reference then conducts hard
+xhold_iu vss iu vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=20 nf=16 ad=46.4 as=46.4 pd=325.8 ps=325.8
 * estimated wire load
 cw_iu iu vss 5f
 

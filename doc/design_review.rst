@@ -1,11 +1,17 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, and again
-later by reading alone. Each finding is listed with its failing case, its
-severity, the fix or the reason for none, the test or run that covers it, and
-what that run showed. Figures are from the schematic at the corner named, from
-the sign-off run recorded in the README unless a block bench is named.
+The plan was reviewed against the specification before design work, again by
+reading alone after the first cut, and once more after its revision. The
+changes made while building the revision were reviewed by reading and hand
+calculation, with only the specification and the plan as inputs. Each finding
+is listed with its failing case, its severity, the fix or the reason for none,
+the test or run that covers it, and what that run showed. In the first two
+tables the results are the first cut's, from its sign-off run on the schematic,
+with a line for the revision where it changed the outcome. The later tables
+give runs of the revised circuit with gm_core from its extracted layout
+(`signoff sim` of the bench at the corner named), unless a block bench is
+named.
 
 Findings on the plan
 --------------------
@@ -31,7 +37,7 @@ Findings on the plan
      - serious
      - Offset bench as a command bench, the sample against MC_MM_SWITCH=0, both from a transient
      - offset bench, 30 samples at tt
-     - Missed: sigma 55 mV. A .sens split over all 309 gates names the I3 copies of cells A and B (27 to 30 mV each); three recorded attempts are in the note on offset
+     - Missed: sigma 55 mV. A .sens split over all 309 gates names the I3 copies of cells A and B (27 to 30 mV each); three recorded attempts are in the note on offset. Revision: with the offset loop, sigma 3.06 mV, -10.0 and +8.4 mV at mean -/+ 3 sigma; met
    * - 3
      - A model with static parameters cannot agree within 3%
      - serious
@@ -49,7 +55,7 @@ Findings on the plan
      - serious
      - Icm follows Io; slope bench and code 0 in the step, startup and change benches
      - slope, step, startup, change benches
-     - Confirmed and still open: in weak inversion cell C cannot reach 1/Q times cell B, so no operating point exists at code 0 (see the note on code 0)
+     - Confirmed and still open: in weak inversion cell C cannot reach 1/Q times cell B, so no operating point exists at code 0 (see the note on code 0). Revision: with Icm = (tune + 1.5) Iu / 2, code 0 has one operating point at the three corners and the step moves 95 to 98 mV; on mismatch samples the -50 mV end still clamps (finding 16)
    * - 6
      - No Vc code meets 0.1 uA at the bottom of the test triangle
      - serious
@@ -78,8 +84,8 @@ Findings on the plan
      - A kind-analog configuration would fail the lock check
      - not a fault
      - None needed
-     - gm_core configuration, once the core is drawn
-     - Not run yet; the core is not drawn
+     - gm_core configuration
+     - The kind-analog configuration passes the lock check with the rest: SIGNOFF PASS for gm_core (drc, lvs, pex, core_slope at three corners, and its planted fault)
 
 Cases from the second review
 ----------------------------
@@ -99,22 +105,162 @@ Cases from the second review
      - serious
      - Change bench with live code changes and test-mode exit at code 0; project row code_change
      - change bench
-     - Code 0 has no operating point at all, so the case is open with finding 5
+     - Code 0 has no operating point at all, so the case is open with finding 5. Revision: a change to code 0 and the test-mode exit at code 0 settle within 8.2 mV of the reference at tt; met
    * - 2
      - A 50 mV input at code 0 drives cell C into gain reversal while the overshoot figure passes
      - serious
      - Overshoot taken against the magnitude of the step; project rows step_swing and cell_slope
      - step and slope benches
-     - Confirmed: the output moves the wrong way at code 0 and the slope is -0.039 at the code 0 currents
+     - Confirmed: the output moves the wrong way at code 0 and the slope is -0.039 at the code 0 currents. Revision: the step moves 95 to 98 mV at every code and corner, and the slope is 0.09 to 0.35 over both ends of the step; both rows met
    * - 3
      - Trim redone at each corner's supply hides the supply dependence of the cutoff
      - serious
      - Trim bench trims at 27 C and 1.80 V and prints code 12 at 1.71, the corner's own and 1.89 V; project row cell_error_held with the Vc code searched at 27 C and 1.80 V
      - trim and cell benches
-     - Confirmed: the trimmed cutoff moves by about 4% from 1.71 to 1.89 V at tt, so fc_trimmed misses at the supply ends. At fixed Io the cell outputs rise 10 to 12% over that range (1.57 to 1.72 uA in cell A): the cascode of the I3 copy is biased from the ground-referenced Io sink node while its diode hangs from vdd. The fix left for the next round is to cascode both sides of that copy from one vdd-referenced bias
+     - Confirmed: the trimmed cutoff moves by about 4% from 1.71 to 1.89 V at tt, so fc_trimmed misses at the supply ends. At fixed Io the cell outputs rise 10 to 12% over that range (1.57 to 1.72 uA in cell A): the cascode of the I3 copy is biased from the ground-referenced Io sink node while its diode hangs from vdd. The fix left for the next round is to cascode both sides of that copy from one vdd-referenced bias. Revision: done; the trimmed cutoff at tt moves 1.8% over the supply range (0.988 to 1.006 MHz), but ff runs out of fine range (see the note on the trim window)
    * - 4
      - Only codes 0, 12 and 63 were run, so swapped DAC bits or a wrong Icm cap pass
      - moderate
      - Codes bench on the top-level netlist at all 64 codes; project rows tune_law and icm_law
      - codes bench
-     - Io within -0.17 to +0.04% and Icm within 0.19 to 0.23% of their laws over all 64 codes at tt; one sweep point at ss reads a collapsed state (listed)
+     - Io within -0.17 to +0.04% and Icm within 0.19 to 0.23% of their laws over all 64 codes at tt; one sweep point at ss reads a collapsed state (listed). Revision: Io within -0.07 to +0.37% and Icm within -0.07 to +0.14% at the three corners; both rows met
+
+Findings on the revision
+------------------------
+
+The plan's revision after the first cut was reviewed by reading and hand calculation (findings 11 to 16). Each finding's run is listed with what it showed on the revised circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 16 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 11
+     - The servo's doublet lifts the passband above its unity-gain frequency by fu / (Q f0); at code 0 with fu = 30 kHz, 11% and a step overshoot of 13.4%
+     - serious
+     - Output transconductor biased from an Io copy (ioz), so fu / f0 is the same at every code; front pair of about 5 nA on a 9.4 pF state
+     - servo_loop and servo_dc block benches; lift bench at codes 0, 12 and 63; step bench
+     - fu = 2.42 kHz at code 12, fu / f0 = 0.0023, and K within 0.067 to 0.078 per uA from Io = 0.146 to 4.6 uA (servo_dc block bench, tt and ss_000C_1v71). The step at codes 0, 12 and 63 overshoots 0.5 to 3.1% at tt, 0.05 to 2.1% at ss and 1.0 to 7.7% at ff; stability met. The lift with the servo running is +3.11, +0.33 and -1.24% at tt: the doublet itself is about 0.3%, the rest is the filter's own DC gain error, which the servo removes at DC only. Row servo_lift missed (note on the passband lift). The ac run with the servo held was not run as a separate deck
+   * - 12
+     - A slow servo rides the start-up and leaves an error that decays with its own time constant
+     - serious
+     - Servo held, with its state parked at ref, until an analog delay after vdd and after tm; startup and offset benches print the correction; offset bench runs 560 us
+     - servo_hold block bench at three corners; startup bench at three corners; offset bench
+     - Release 27.4 to 28.4 us after the ramp and 34.1 to 35.6 us after tm (servo_hold, three corners). The first build moved the output 10 to 25 mV after release; after the fixes in the note on the offset loop's release, start-up settles in 6.3 us at tt, 13.4 us at ss and 5.6 us at ff, with end corrections of -0.6, -4.5 and -19.6 nA at codes 0, 12 and 63 (tt). The servo's time constant is 59 us at code 12 (servo_loop), so the offset bench's 560 us are about 9 time constants after release
+   * - 13
+     - A pfet_01v8 servo pair has no headroom at code 63, ss_000C_1v71
+     - serious
+     - pfet_01v8_lvt pair w=10 l=8.5 nf=2 (85 um2 a device) with bodies on the common source; buffer follower 40 um2
+     - servo_dc block bench at tt and ss_000C_1v71; offset bench, 30 samples
+     - The pair works from vcm = 0.45 to 0.80 V at ss_000C_1v71 with 1.44 Io of range and 2.0 mV offset sigma (pair 1.67 mV), servo_dc block bench. Over 30 samples the output offset is 3.06 mV sigma, -10.0 and +8.4 mV at mean -/+ 3 sigma; row offset met
+   * - 14
+     - Headroom at code 63, ss_000C_1v71 was worked at mid trim only, and the output branch was not budgeted
+     - serious
+     - Cell W/L = 1 from the headroom table; low-voltage regulated cascodes on the idac outputs
+     - scripts/headroom.py (doc/headroom.rst); tune and trim benches at ss_000C_1v71
+     - The rows hold at ss: tune ratio 5.67, trimmed cutoff 0.988 to 0.999 MHz with fine 14, fc_code63 2.31 MHz. The table misses its 50 mV margin in three places: xm3k's self-cascode is 0.13 to 0.16 V out of saturation at code 63 with fine 13 and 15 at ss, the I3 copy cascodes are up to 0.11 V short at ff, and the output cascodes on vcn are up to 0.14 V short at code 63 (and 0.21 V in test mode at ff). The io headroom keeps 81 mV and the buffer source 188 mV. Listed in pending under headroom
+   * - 15
+     - Q up to 0.86 at ff overshoots 10.6%, and the first cut's steps overshot 2.2 to 2.4 points more than their peaking implied
+     - serious
+     - Q held between 0.6 and 0.76 by the 3:2 damping copy with the revision's converters and cascoded integrator copies
+     - step bench at three corners; ac bench
+     - Overshoot at most 3.1% at tt, 2.1% at ss and 7.7% at ff over codes 0, 12 and 63; peaking 0.04, 0.005 and 0.07 dB at code 12. Q was not extracted as a figure of its own
+   * - 16
+     - At code 0 the -50 mV end of the step sits within one sigma of the one-way clamp
+     - moderate
+     - Icm = (tune + 1.5) Iu / 2; code 0 step on 30 mismatch samples as project rows step0_overshoot and step0_swing
+     - slope bench over both ends at three corners; step0 bench, 30 samples
+     - The nominal slope stays positive over both ends (0.09 to 0.35 at the three corners). On mismatch samples the case is confirmed: 18 of 30 overshoot more than 10% and 27 of 30 move outside 90 to 110 mV at tt, because a clamped cell stops v2 above the input and the servo then winds v1 to the rail. Both rows missed (note on the code 0 step on mismatch samples)
+
+Review of the changes made while building the revision
+------------------------------------------------------
+
+Fourteen changes to the plan made while building the revision (the bias of the copy cascodes from an Io replica in gm_core, self-cascoded stacks, cascoded cell outputs, converter and integrator sizing, regulated idac cascodes, the servo's input filter, output stage, hold and precharge, matched servo mirrors, the gate capacitor on iu, and the simulator option rshunt) were reviewed in two parts by reading and hand calculation, each by a reviewer that had no part in them and had only the specification and the plan. Findings R1 to R7 are from the first part, R8 to R12 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 16 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R1
+     - Change 8: the correction range is too small at low codes; at code 0 a 4 sigma sample needs 0.6 to 1.4 Io against the stage's 0.75 Iz of linear range
+     - moderate
+     - None yet; a floor on Iz with the front end scaled to keep fu / f0 was proposed
+     - step0 bench, 30 samples
+     - Confirmed in part: in the failing code 0 samples the servo saturates, but the first cause there is the cell clamp (finding 16). Open, in pending under step0_overshoot and step0_swing
+   * - R2
+     - Change 8: the hold gates only the output stage, so the free state MIM stores the start-up lag
+     - moderate
+     - None needed as built: the state is reset to ref while held, which the description had left out
+     - startup bench at three corners
+     - Start-up met at the three corners after the later fixes; the release is not a Schmitt trigger and crosses its threshold on a ramp of about 25 mV/us
+   * - R3
+     - Change 6: the idac's regulating amplifiers have no stability evidence; the regulated node's pole falls to about 2 MHz at code 0, fine 0, ff
+     - moderate
+     - None yet; a loop-gain bench at codes 0 and 63 at every corner was proposed
+     - not run
+     - Open, in pending under review-idac-loops
+   * - R4
+     - Changes 1, 4, 5: a pfet_01v8 copy on vcp would lose its headroom at code 63, ss
+     - moderate if pfet_01v8
+     - None needed: every device on vcp and every converter copy is pfet_01v8_lvt
+     - read from cells/gm_core.spice, sqlaw.spice and integ.spice
+     - Not a fault as built
+   * - R5
+     - Change 5: the w=32 l=2 integrator cascodes add about 2.7 degrees of lag at code 12
+     - minor
+     - None; the series resistors' zeros and C were set from the whole filter's AC run
+     - ac and step benches
+     - Peaking 0.04 dB and overshoot at most 7.7% at the three corners
+   * - R6
+     - Changes 7, 9: the 2.4 mV offset budget leaves out the follower's source and the servo's load mirror
+     - minor
+     - None; the budget was checked by the sampled run
+     - offset bench, 30 samples
+     - 3.06 mV sigma against the 5 mV that the row allows; met
+   * - R7
+     - Change 2: the body connection of the series devices is not stated
+     - minor
+     - None needed: xmtk and xm3k sit in their upper devices' p-wells (bodies on ix and n4)
+     - gm_core LVS
+     - Not a fault as built
+   * - R8
+     - Change 10: ref sits 34 to 43 mV below the load diode's own level and the load settles with a 17 to 22 us time constant at the extreme corners
+     - moderate
+     - None yet; a replica of the load diode for ref was proposed
+     - startup bench at ss and ff; servo_hold block bench
+     - ref sits 11 mV below the held load at tt (0.299 against 0.310 V), and the load moves 1.8 to 3.0 mV in the last 5 us before release at the three corners; start-up met at ss and ff. Kept as it is
+   * - R9
+     - Change 10: the servo's load mirror is missing from the offset budget
+     - minor
+     - None
+     - offset bench
+     - Row met, as R6
+   * - R10
+     - Change 11: the output stage injects up to 70% of Io for about 5 us after the ramp while held
+     - moderate
+     - None yet; steering the stage to the rails during the early phase only was proposed
+     - startup bench at three corners
+     - Start-up met at codes 0, 12 and 63 at the three corners; the injection may add to the code 0 clamp on mismatch samples. Open, in pending under review-servo-injection
+   * - R11
+     - Change 13: the gate capacitor refers iu to vss, so supply ripple above about 100 kHz reaches the units' gate-source voltage
+     - minor
+     - None yet; a sink switched by the early phase instead of the capacitor was proposed
+     - no bench covers supply ripple
+     - Open, in pending under review-iu-ripple
+   * - R12
+     - Change 14: rshunt hides a silent fall-back of the operating point and gives floating nodes a DC path
+     - serious
+     - rshunt kept; the rows read the outcome (gains, cutoffs, levels), so a false point fails its row rather than passing
+     - tune bench at ss_000C_1v71 with and without the option
+     - With rshunt the three-copy operating point converged and matched the run without the compatibility mode. No deck yet fails on a fall-back by itself. Open, in pending under review-op-fallback

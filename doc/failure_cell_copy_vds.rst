@@ -26,3 +26,10 @@ Ix = Io fell to about 0.14 uA, and the best-Vc maximum over the triangle to
 0.14 uA at tt (gm_core_dc block bench). A long uncascoded copy (L = 4 um) gave
 0.09 uA but cost 2.3 dB of peaking in the filter, so it was not kept. The
 residue stays in the pending list under cell_error.
+
+Revision
+--------
+
+Both sides of every PMOS copy are now cascoded from one vdd-referenced bias.
+What is left of the error sits at the low end of the triangle, described in
+the note on the cell error near I2 = 0.

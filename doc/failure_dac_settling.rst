@@ -25,3 +25,9 @@ rows ask for. The settling itself is not fixed: a live code change (change
 bench) and exit from test mode include it. A faster DAC needs stronger pass
 devices or a buffered gate line; the codes are static pins in normal use, so
 this is left for the next round and is not a row of its own.
+
+Start-up
+--------
+
+The same gate line also delayed start-up at code 63; see the note on the
+tuning DAC's gate line on the supply ramp.

@@ -24,3 +24,12 @@ times cell B there. The copy is now 3:2 (seven fingers of 0.536 um against five
 of 0.5 um): peaking 0.12, 0.16 and 0.45 dB at tt, ss and ff, and code 12
 overshoots 9.2% at tt, 9.95% at ss and 12.6% at ff. The ff figure stays in
 the pending list under stability.
+
+Revision
+--------
+
+With the revision's converters (beta near 22 uA/V^2), the cascoded integrator
+copies and C1 and C2 set again from the whole filter, the 3:2 copy gives 0.5 to
+3.1% overshoot at tt, 0.05 to 2.1% at ss and 1.0 to 7.7% at ff over codes 0, 12
+and 63 (step bench, extracted core), and peaking 0.04, 0.005 and 0.07 dB at code
+12. Row stability is met.

@@ -41,3 +41,13 @@ Reaching 3.8 mV sigma would need the I3 copies, the stacks and the integ
 mirrors each several tens of times larger, which the loop-phase budget does not
 allow at these currents. The offset row stands in the pending list with its
 figure.
+
+Revision
+--------
+
+The offset loop (cells/servo.spice) holds v2 at the input's DC level whatever
+the cells' mismatch. Over 30 samples at tt_027C_1v80 the output offset against
+the nominal part is 3.06 mV sigma, -10.0 and +8.4 mV at mean -/+ 3 sigma
+(offset bench, extracted core, settled 560 us after a 10 us supply ramp, the
+level moving less than 0.2 mV over the last 60 us), with servo corrections of -0.75 to
++0.57 uA. Row offset is met.

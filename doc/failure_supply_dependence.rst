@@ -23,7 +23,9 @@ the 2 to 3% change of I3 into the output.
 Fix
 ---
 
-Not applied in this cut, because it changes the core that is to be drawn: put
-a matched cascode in the diode branch as well and bias both from one
-vdd-referenced voltage (such as the idac's replica), so that both drains sit at
-the same voltage whatever the supply. The row stands in the pending list.
+In the revision both sides of every PMOS copy that carries signal are cascoded
+from vcp, a vdd-referenced bias that gm_core makes from an Io replica into a long
+pfet_01v8_lvt diode, so both drains sit at the same voltage at any supply. The
+trimmed cutoff at tt_027C_1v80 now reads 0.988 to 1.006 MHz from 1.71 to 1.89 V
+(trim bench, extracted core). At ff_070C_1v89 the row still misses for another
+reason, described in the note on the trim window at the fast corner.

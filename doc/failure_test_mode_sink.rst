@@ -25,3 +25,9 @@ The trimdac's input diode has 51 units instead of 50, so mid-scale fine
 as the test expects. The error at the falling end of the triangle near zero
 fell to 0.08 to 0.1 uA. The rising end still reads up to 0.3 uA while the
 one-way output leaves its clamp, and cell_error stays in the pending list.
+
+Revision
+--------
+
+The cell error is now set by the cell's law near I2 = 0, described in the note
+on the cell error near I2 = 0.

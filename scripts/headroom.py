@@ -21,13 +21,18 @@ MARGIN = 0.05
 
 # devices that must stay saturated, by group; the cells' vc and switch devices run in triode on purpose
 GROUPS = {
-    "stack": ["xmt1", "xmb1", "xm3a", "xm4a"],
+    "self cascode": ["xm3k"],
     "io sink": ["xmsm1", "xmsh"],
-    "i3 diode": ["xmd", "xmdk"],
-    "i3 copy": ["xmdc", "xmcc"],
+    "i3 cascodes": ["xmdk", "xmcc"],
     "half copy": ["xmh"],
-    "output": ["xmo1", "xmok", "xmoa1", "xmoak"],
+    "output cascodes": ["xmok", "xmoak", "xmoqk"],
 }
+
+# the damping copies of cells a and c have their drains on vss
+GROUNDED = {("xa", "xmoqk"), ("xc", "xmoqk")}
+
+# pairs that sit at low drain voltage under their cascodes and are matched by equal vds instead
+MATCHED = {"xmt1": "xm3a", "xmd": "xmdc", "xmo1": "xmoa1"}
 CELLS = ["xa", "xb", "xc"]
 
 
@@ -37,7 +42,7 @@ def device_path(cell, device):
 
 
 def deck(name, process, temp, vdd, tune, fine, offset_mv, test_mode):
-    lines = [f"* {name}", f".lib {KIT} {process}", f".temp {temp}", f".param vdd={vdd}"]
+    lines = [f"* {name}", f".lib {KIT} {process}", f".temp {temp}", f".param vdd={vdd}", ".option rshunt=1e12"]
     lines += [f".include {path}" for path in sorted((ROOT / "cells").glob("*.spice"))]
     lines += [f".include {ROOT}/benches/fixture.spice", "vvdd vdd 0 {vdd}"]
     if test_mode:
@@ -47,7 +52,7 @@ def deck(name, process, temp, vdd, tune, fine, offset_mv, test_mode):
         lines += [f"vsig sig 0 {offset_mv}m", f"xf vdd out vcm sig ti1 ti2 tio filter_copy tune={tune} fine={fine}"]
     lines += [".control", "op"]
     for cell in CELLS:
-        for devices in GROUPS.values():
+        for devices in [*GROUPS.values(), [*MATCHED, *MATCHED.values()]]:
             for device in devices:
                 path = device_path(cell, device)
                 tag = f"{cell}_{device}"
@@ -100,7 +105,9 @@ def summary(values):
     row = {}
     for group, devices in GROUPS.items():
         row[group] = min(values[f"{cell}_{device}_vds"] - values[f"{cell}_{device}_vdsat"]
-                         for cell in CELLS for device in devices)
+                         for cell in CELLS for device in devices if (cell, device) not in GROUNDED)
+    row["vds match"] = max(abs(values[f"{cell}_{first}_vds"] - values[f"{cell}_{second}_vds"])
+                           for cell in CELLS for first, second in MATCHED.items())
     row["ic"] = [inversion(values[f"{cell}_xmt1_gm"], values[f"{cell}_xmt1_id"]) for cell in CELLS]
     row["io headroom"] = min(values["vdd"] - values[f"v(xf.xdut.{node})"] for node in ("io_a", "iob", "ioc"))
     row["buffer source"] = values["buffer_margin"]
@@ -131,8 +138,9 @@ def main():
         row = summary(values)
         rows.append((name, row))
     groups = list(GROUPS) + ["io headroom", "buffer source"]
-    header = ["condition"] + [f"{group} (V)" for group in groups] + ["IC of a, b, c"]
-    table = [header] + [[name] + [f"{row[group]:.3f}" for group in groups]
+    columns = groups + ["vds match"]
+    header = ["condition"] + [f"{group} (V)" for group in columns] + ["IC of a, b, c"]
+    table = [header] + [[name] + [f"{row[group]:.3f}" for group in columns]
                         + [", ".join(f"{value:.2f}" for value in row["ic"])] for name, row in rows]
     worst = {group: min(row[group] for _, row in rows) for group in groups}
     out = ROOT / "doc/headroom.rst"
@@ -142,14 +150,19 @@ def main():
             "Vds - Vdsat of its group over cells a, b and c, and io headroom is vdd less the highest",
             "cell top node, which the tuning DAC's output must hold. The input sits at vcm - 50 mV",
             "(bottom) or vcm + 50 mV (top), the two ends of the step. The test rows are test mode",
-            "with I1 = 1 uA and I2 = 10 uA. IC is the inversion coefficient of each cell's upper input",
-            f"device from gm/Id (n = {SLOPE_FACTOR}). The design margin is {MARGIN * 1000:.0f} mV.", "",
+            "with I1 = 1 uA and I2 = 10 uA. The upper input device, the I3 copies and the output",
+            "mirror run at low drain voltage under their cascodes, matched by equal drain voltage",
+            "rather than saturated, and vds match is the largest difference within those pairs.",
+            "IC is the inversion coefficient of each cell's upper input",
+            f"device from gm/Id (n = {SLOPE_FACTOR}). The design margin is {MARGIN * 1000:.0f} mV.",
+            "It does not apply to vds match.", "",
             ".. list-table::", "   :header-rows: 1", ""]
     for line in table:
         text.append("   * - " + line[0])
         text += [f"     - {cell}" for cell in line[1:]]
     text += ["", "Smallest entries over all conditions: " +
-             ", ".join(f"{group} {value:.3f} V" for group, value in worst.items()) + ".", ""]
+             ", ".join(f"{group} {value:.3f} V" for group, value in worst.items()) +
+             f". Largest vds match: {max(row['vds match'] for _, row in rows):.3f} V.", ""]
     out.write_text("\n".join(text))
     short = [group for group, value in worst.items() if value < MARGIN]
     print(f"wrote {out}; below the {MARGIN * 1000:.0f} mV margin: {', '.join(short) or 'none'}")

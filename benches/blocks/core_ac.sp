@@ -1,5 +1,6 @@
 * filter core (sqlaw, gm_core, integ) with bench currents, ac at io = 1 uA
-.param io=1u icmv=2u vcv=1.0
+* icm at code 12, (12 + 1.5) iu / 2 with iu = io / 14
+.param io=1u icmv=0.482u vcv=1.0
 vvdd vdd 0 {vdd}
 vvc vc 0 {vcv}
 iioa vdd ioa {io}

@@ -5,23 +5,32 @@ tomsqrtlowpass is a tunable second-order low-pass filter built in the square-roo
 ## Block diagram
 
 ```
- in --[sqlaw: M_U]--IU--[tmux]--> [gm_core A] --> [integ: PMOS turn] --> C1 (v1)
-                                                                          |
+ in --[sqlaw: M_U]--IU--[tmux]--> [gm_core A] --> [integ: PMOS turn] --> C1 (v1) <--+
+                                                                          |        |
  v1 --[sqlaw: M_1]--I1--> [gm_core C] --> [integ: PMOS turn] --> C2 (v2) --+--[buf]--> out (2 pF)
-                                                                 ^   ^
- v2 --[sqlaw: M_2]--I2--> [gm_core B] --(1x, sinks from v1)------+   |
-                                      --(3:2, sinks from v2)---------+
- iref -> [bias] -> [trimdac: Iu] -> [idac: Io = (tune + 2) Iu to cells A, B, C and their sink reference]
-                                    [idac: Icm = 2 min(tune + 2, 14) Iu] -> [sqlaw: replica] -> vcm
+                                                                 ^   ^    |        |
+ v2 --[sqlaw: M_2]--I2--> [gm_core B] --(1x, sinks from v1)------+   |    |        |
+                                      --(3:2, sinks from v2)---------+    |        |
+ in, v2 --> [servo: pair, 9.4 pF state, output stage biased by ioz] ------+--------+ (correction into v1)
+ iref -> [bias] -> [trimdac: Iu] -> [idac: Io = (tune + 2) Iu to cells A, B, C, their sink reference and the servo]
+                                    [idac: Icm = (tune + 1.5) Iu / 2, held at 20 Iu from code 38] -> [sqlaw: replica] -> vcm
  vc4..vc0 -> [vcdac] -> Vc (triode control device of every geometric-mean cell)
- tm -> [tmux]: cell A to ti1, ti2 and tio
+ tm -> [tmux]: cell A to ti1, ti2 and tio; [servo] held
 ```
 
-Three square-law converters turn the input and the two state voltages into currents Ix = beta (Vx - VT)^2. Each geometric-mean cell returns sqrt(Io Ix) = g (Vx - VT), so the integrators see g (U - V2) and g (V1 - VT) - (g/Q)(V2 - VT), with g = sqrt(Io beta). The cutoff therefore follows sqrt(Io), and Io is set by the tuning code and the fine trim.
+Three square-law converters turn the input and the two state voltages into currents Ix = beta (Vx - VT)^2, with beta near 22 uA/V^2. Each geometric-mean cell returns sqrt(Io Ix) = g (Vx - VT), so the integrators see g (U - V2) and g (V1 - VT) - (g/Q)(V2 - VT), with g = sqrt(Io beta). The cutoff therefore follows sqrt(Io), and Io is set by the tuning code and the fine trim. At code 0 the cells run in weak inversion (inversion coefficient near 0.6), at code 12 near 3.5 and at code 63 near 20 (doc/headroom.rst).
 
 ## Geometric-mean cell
 
-Each cell stacks a diode carrying Io on a diode carrying Ix, and an output stack at twice their beta carries I3 = (Io + Ix)/2 + sqrt(Io Ix). The upper devices sit in isolated p-wells with their bodies on their sources. Io is taken out again at the middle node, so the lower diode carries Ix alone. A half-size copy of that diode removes Ix/2, and a half-size copy of the Io sink removes Io/2, from a cascoded PMOS copy of I3. The difference flows into an NMOS diode, which can only sink, so a negative difference reads zero. A triode nfet_01v8_lvt under the Ix diode (and a half-size one under its copy) is gated by Vc. Its drop grows with Ix and cancels the loop's deficit at high current, which is the short-channel error that the paper's control device removes.
+Each cell stacks a diode carrying Io on a diode carrying Ix, and an output stack at twice their beta carries I3 = (Io + Ix)/2 + sqrt(Io Ix). The stack devices are nfet_01v8_lvt units of w=1 l=2, so that the half copies match by count. The upper devices sit in isolated p-wells with their bodies on their sources, and each is self-cascoded by a wide, short device on io, so that the input stack's upper device and xm3 see the same drain voltage. Io is taken out again at the middle node, so the lower diode carries Ix alone. A half-size copy of that diode removes Ix/2, and a half-size copy of the Io sink removes Io/2, from a PMOS copy of I3 whose both sides are cascoded on vcp. vcp is made in gm_core from an Io replica into a long pfet_01v8_lvt diode, so it follows both the code and the supply, and it also biases the PMOS copies of sqlaw and integ. The difference flows into an NMOS diode, which can only sink, so a negative difference reads zero, and its copies to the integrators are cascoded on vcn. A triode nfet_01v8_lvt under the Ix diode (and one under its half copy) is gated by Vc. Its drop grows with Ix and cancels the loop's deficit at high current, which is the short-channel error that the paper's control device removes.
+
+The three cells and their mirrors are drawn as one core by layout/gm_core.py (KLayout, run with `make layout`), interleaved so that each mirror is common-centroid, with dummies at the row ends and one guard ring. Every bench simulates gm_core from that layout's extraction (parasitic capacitance); the other blocks are schematic.
+
+![drawn core](doc/gm_core_layout.png)
+
+## Offset loop
+
+The cells' outputs are differences of currents two to three times their own size, so their mismatch reaches the input amplified. The servo compares v2 with the input (through a 200 kOhm and 1 pF filter on the input side) in a pfet_01v8_lvt pair of about 5 nA, integrates the difference on its own 9.4 pF MIM, and injects a correction into v1 from an output stage biased by ioz, an Io copy. Its unity-gain frequency is therefore a fixed fraction of f0, about 0.0023 (2.4 kHz at code 12, time constant 59 us, servo_loop block bench, tt). While held, the servo's state is parked at its reset level and its load and tail are precharged. The hold ends about 28 us after the supply ramp and about 35 us after tm falls (servo_hold block bench, 24.6 to 31.5 us and 31.8 to 37.7 us over the crossings). A mismatched part's offset then settles with the servo's time constant: in the servo_loop block bench (tt, code 12) a 30 mV error is down to 1.8 mV 200 us and to 0.34 mV 300 us after the supply ramp. The offset bench reads each sample 560 us after the ramp.
 
 ## Ports
 
@@ -29,13 +38,13 @@ Each cell stacks a diode carrying Io on a diode carrying Ix, and an output stack
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | in | input | filter input around vcm, through the driver's source impedance |
-| out | output | buffered output, about v2 + 0.46 V at typical (buf_tran block bench, schematic), loaded by the 2 pF sampling capacitor |
-| vcm | output | input common mode for the driver, from a replica converter at Icm; it moves with the tuning code |
+| out | output | buffered output, about v2 + 0.41 V at typical (buf_tran block bench, schematic), loaded by the 2 pF sampling capacitor |
+| vcm | output | input common mode for the driver, from a replica converter at Icm = (tune + 1.5) Iu / 2 (20 Iu from code 38); it moves with the tuning code |
 | iref | input | 1.0 uA drawn out of the pin |
 | tune5..tune0 | input | tuning code, Io = (tune + 2) Iu |
 | fine3..fine0 | input | fine trim, Iu = Iu,nom (0.70 + 0.04 fine), Iu,nom = 70 nA; mid scale 8 gives Io = 1.00 uA at code 12 |
 | vc4..vc0 | input | Vc string code, 0.650 V (code 0) to 1.243 V (code 31) at typical (vcdac_dc block bench, schematic); mid scale 16 |
-| tm | input | test mode: cell A leaves the filter and connects to ti1, ti2 and tio |
+| tm | input | test mode: cell A leaves the filter and connects to ti1, ti2 and tio; the servo is held |
 | ti1, ti2 | input | test currents I1 and I2 pushed into cell A |
 | tio | output | cell A's output current, sunk from the tester, which holds the pin at 0.9 V |
 
@@ -43,7 +52,7 @@ SPICE port order of `tomsqrtlowpass` (cells/tomsqrtlowpass.spice): vdd vss in ou
 
 ## Production trim
 
-The trim runs at 27 C and 1.80 V from a measurement function (trim/, `run_trim`). It first bisects the Vc code for the sign change of the cell error in test mode, with I1 = 1 uA, I2 = 10 uA and tio at 0.9 V, then takes the neighbour with the smaller error. With that code held it bisects the fine code for a 1.0 MHz cutoff at tuning code 12. Ties go to the lower code. A reading that is not a finite number, lies outside its plausible range or has the wrong slope stops the trim with no code. The trim bench (benches/trim_bench.py) runs this search on the simulated macro.
+The trim runs at 27 C and 1.80 V from a measurement function (trim/, `run_trim`). It first bisects the Vc code for the sign change of the cell error in test mode, with I1 = 1 uA, I2 = 10 uA and tio at 0.9 V, then takes the neighbour with the smaller error. With that code held it bisects the fine code for a 1.0 MHz cutoff at tuning code 12. Ties go to the lower code. A reading that is not a finite number, lies outside its plausible range or has the wrong slope stops the trim with no code. The trim bench (benches/trim_bench.py) runs this search on the simulated macro. The cell bench then runs the whole test triangle, I2 from 0 to 10 uA and back with a 2 ms period (1 ms a slope), slowly enough that its figure is the cell's static accuracy.
 
 ## Results
 
@@ -82,13 +91,16 @@ Only rows printed as met are met, and no row is met at code 0, where the loop ha
 
 ## Tools
 
-The project needs ngspice (45 here), Python 3.11 with pytest, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository. `signoff run` runs every bench at the three corners and the mismatch rows at typical, and holds each figure to the specification. Its last line is the verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is in signoff/pending.
+The project needs ngspice (45 here), Python 3.11 with pytest, KLayout's Python module (the interpreter in `$PYTHON_EXE`, or the klayout package), the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository. `signoff run signoff/tomsqrtlowpass.toml` runs every bench at the three corners and the mismatch rows at typical, and holds each figure to the specification; `signoff run signoff/gm_core.toml` holds the drawn core to DRC, LVS and its own row. Its last line is the verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make` | runs every bench at tt_027C_1v80 with `signoff sim` and prints the results table |
-| `make test` | runs pytest, then `signoff run signoff/tomsqrtlowpass.toml` |
+| `make` | draws the core, then runs every bench at tt_027C_1v80 with `signoff sim` |
+| `make layout` | draws gm_core into build/layout/gm_core.gds and writes doc/gm_core_layout.png |
+| `make test` | draws the core, runs pytest, then `signoff run signoff/gm_core.toml` and `signoff run signoff/tomsqrtlowpass.toml` |
 | `make blocks` | runs the block testbenches in benches/blocks/ at typical with scripts/blocksim |
+| `make headroom` | writes doc/headroom.rst from operating points of the schematic (fine 14 is the slow corner's trim code) |
+| `make crossings` | runs each block's testbench listed in scripts/crossings.py at the five crossings and writes doc/crossings_table.rst |
 | `bash .ci/run` | what CI runs: installs what is missing, then `make test` |
 
 ## Repository
@@ -96,9 +108,10 @@ The project needs ngspice (45 here), Python 3.11 with pytest, the sky130A kit un
 | path | content |
 |---|---|
 | cells/ | one hand-written subcircuit a file; cells/tomsqrtlowpass.spice is the top |
+| layout/ | gm_core.py, the script that draws the core |
 | benches/ | sign-off decks, the command benches (offset, cell, trim) and benches/blocks/ for block testbenches |
 | trim/ | the production trim |
-| signoff/ | the sign-off configuration, the locked limits copy and the pending list |
-| tests/ | pytest, with its inputs in tests/cases/ |
-| doc/ | design review table and design failure notes |
-| scripts/ | scripts/blocksim for block testbenches, scripts/results_table.py for the table above |
+| signoff/ | the two sign-off configurations, the locked limits copy and the pending list |
+| tests/ | pytest with its inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | design review table, headroom table, crossings, design failure notes, the drawn core |
+| scripts/ | blocksim for block testbenches, headroom.py, crossings.py, and results_table.py for the table above |
