@@ -13,12 +13,13 @@ code 0, the end of the fine range. At tt and ss the trimmed cutoff holds
 Cause
 -----
 
-The Vc search runs first and chooses the code that zeroes the cell error at
-I2 = 10 uA. At ff that is code 3, while tt and ss end at code 0. A low Vc puts a
-large triode drop under the Ix diode, which also raises the cells' gain at the
-filter's operating point: at ff the cutoff at fine 8 is about 1.41 MHz with Vc
-code 3 against 1.19 MHz with Vc at mid scale. The fine range covers a cutoff
-ratio of 1.36 (35 to 65 units of Iu), and the corners now need 1.55.
+The production trim runs at 27 C, so it sees each process at 27 C. There the
+cutoff at code 12 spans 0.755 to 1.008 MHz over fine 0 to 15 on the ss process
+(Vc code 0) and 1.173 to 1.576 MHz on the ff process (Vc code 3), so the two
+processes lie a ratio of 1.55 apart at equal fine code, while the fine range
+covers 1.36 (35 to 65 units of Iu). Most of the spread is the process itself
+with the capacitors at their corner values; with Vc at code 31 the ff cutoff at
+fine 0 is still 1.081 MHz, so the Vc search's low code adds about 8.5%.
 
 Attempts
 --------
@@ -27,8 +28,15 @@ Attempts
    dependence); fixed by the vdd-referenced copy cascodes.
 2. Revision: the supply dependence is gone (1.8% over 1.71 to 1.89 V at tt),
    but the fast corner runs out of fine range as above.
+3. Trim order changed so that the cutoff came first: when fine ran out at code
+   0, Vc was raised to the lowest code at which fine 0 reached 1.0 MHz. At ff
+   even Vc code 31 leaves 1.081 MHz at fine 0 at 27 C, so the trimmed cutoff
+   read 1.068 to 1.094 MHz, and the cell error at the production codes rose to
+   0.73 uA (trim bench, extracted core). The row still missed and the cell got
+   much worse, so the change was taken out again.
 
-A wider fine range in four bits gives steps of 6% of cutoff at its low end,
-which the 3% row cannot absorb, so the fix must cut the Vc search's effect on
-the cutoff (a Vc device that acts at high Ix only) or the corner spread of the
-cutoff. The row stands in the pending list.
+A wider fine range in four bits gives steps of about 6% of cutoff at its low
+end, which the 3% row cannot absorb. The fix must cut the corner spread of the
+cutoff at 27 C, or the Vc search's effect on it (a Vc device that acts at high
+Ix only), or add a fifth fine bit. The row stands in the pending list with the
+figures of attempt 2.

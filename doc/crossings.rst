@@ -1,0 +1,68 @@
+Crossings
+=========
+
+The three corners of the specification tie process, temperature, supply and the
+passives together. Each block's testbench was also run where they cross: the
+slow process at 0 C with the high supply, the fast process at 70 C with the low
+supply, and each extreme process with its passives at the opposite end. The
+runs use the schematic netlists of every block, gm_core included, through
+scripts/blocksim (`make crossings`), and are not part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process
+     - temperature
+     - supply
+     - res_high_po and cap_mim_m3_1
+   * - tt_027C_1v80 (reference)
+     - tt
+     - 27 C
+     - 1.80 V
+     - typical
+   * - ss_000C_1v89
+     - ss
+     - 0 C
+     - 1.89 V
+     - high
+   * - ff_070C_1v71
+     - ff
+     - 70 C
+     - 1.71 V
+     - low
+   * - ss_000C_1v71_rclow
+     - ss
+     - 0 C
+     - 1.71 V
+     - low
+   * - ff_070C_1v89_rchigh
+     - ff
+     - 70 C
+     - 1.89 V
+     - high
+
+Results
+-------
+
+Every testbench ran at every crossing and no block stopped working. The
+figures stay close to their values at the specification's own corners:
+
+* The tuning DAC's outputs hold their law within 0.23% and keep 0.13 to 0.14 V
+  of compliance, and the fine trim DAC within 0.49%.
+* The filter core with bench currents (core_ac, code 12 currents) keeps its
+  cutoff between 0.96 and 1.05 MHz and at least 35.3 dB of attenuation at
+  10 MHz.
+* The servo keeps 1.44 to 1.49 Io of range, releases 24.6 to 31.5 us after the
+  supply ramp and 31.8 to 37.7 us after test mode, and its load moves by less
+  than 3.1 mV in the last 5 us before release.
+* The buffer's current source keeps 0.37 V between vdd and out with the input
+  at 0.80 V at ss_000C_1v71_rclow, the lowest of the five.
+
+gm_core_dc prints one set of figures for each Vc from 0.60 to 1.25 V; the table
+lists the first, at Vc = 0.60 V, which is not the trimmed value. The cell error
+at the trimmed code is the filter's cell bench at the corners. No block needed
+mending and no crossing became a row of its own. The headroom margins that
+doc/headroom.rst misses at the corners are listed in signoff/pending.
+
+.. include:: crossings_table.rst
