@@ -111,7 +111,7 @@ Cases from the second review
      - serious
      - Overshoot taken against the magnitude of the step; project rows step_swing and cell_slope
      - step and slope benches
-     - Confirmed: the output moves the wrong way at code 0 and the slope is -0.039 at the code 0 currents. Revision: the step moves 95 to 98 mV at every code and corner, and the slope is 0.09 to 0.35 over both ends of the step; both rows met
+     - Confirmed: the output moves the wrong way at code 0 and the slope is -0.039 at the code 0 currents. Revision: the step moves 95.2 to 98.2 mV at every code and corner, and the slope is 0.09 to 0.35 over both ends of the step; both rows met
    * - 3
      - Trim redone at each corner's supply hides the supply dependence of the cutoff
      - serious
@@ -145,7 +145,7 @@ The plan's revision after the first cut was reviewed by reading and hand calcula
      - serious
      - Output transconductor biased from an Io copy (ioz), so fu / f0 is the same at every code; front pair of about 5 nA on a 9.4 pF state
      - servo_loop and servo_dc block benches; lift bench at codes 0, 12 and 63; step bench
-     - fu = 2.42 kHz at code 12, fu / f0 = 0.0023, and K within 0.067 to 0.078 per uA from Io = 0.146 to 4.6 uA (servo_dc block bench, tt and ss_000C_1v71). The step at codes 0, 12 and 63 overshoots 0.5 to 3.1% at tt, 0.05 to 2.1% at ss and 1.0 to 7.7% at ff; stability met. The lift with the servo running is +3.11, +0.33 and -1.24% at tt: the doublet itself is about 0.3%, the rest is the filter's own DC gain error, which the servo removes at DC only. Row servo_lift missed (note on the passband lift). The ac run with the servo held was not run as a separate deck
+     - fu = 2.42 kHz at code 12, fu / f0 = 0.0023, and K within 0.067 to 0.078 per uA from Io = 0.146 to 4.6 uA (servo_dc block bench, tt and ss_000C_1v71). The step at codes 0, 12 and 63 overshoots 0.5 to 3.3% at tt, 0.05 to 2.3% at ss and 1.0 to 8.0% at ff (full sign-off run); stability met. The lift with the servo running is +3.11, +0.33 and -1.24% at tt: the doublet itself is about 0.3%, the rest is the filter's own DC gain error, which the servo removes at DC only. Row servo_lift missed (note on the passband lift). The ac run with the servo held was not run as a separate deck
    * - 12
      - A slow servo rides the start-up and leaves an error that decays with its own time constant
      - serious
@@ -169,7 +169,7 @@ The plan's revision after the first cut was reviewed by reading and hand calcula
      - serious
      - Q held between 0.6 and 0.76 by the 3:2 damping copy with the revision's converters and cascoded integrator copies
      - step bench at three corners; ac bench
-     - Overshoot at most 3.1% at tt, 2.1% at ss and 7.7% at ff over codes 0, 12 and 63; peaking 0.04, 0.005 and 0.07 dB at code 12. Q was not extracted as a figure of its own
+     - Overshoot at most 3.3% at tt, 2.3% at ss and 8.0% at ff over codes 0, 12 and 63; peaking 0.04, 0.001 and 0.07 dB at code 12 (full sign-off run). Q was not extracted as a figure of its own
    * - 16
      - At code 0 the -50 mV end of the step sits within one sigma of the one-way clamp
      - moderate
@@ -180,7 +180,7 @@ The plan's revision after the first cut was reviewed by reading and hand calcula
 Review of the changes made while building the revision
 ------------------------------------------------------
 
-Fourteen changes to the plan made while building the revision (the bias of the copy cascodes from an Io replica in gm_core, self-cascoded stacks, cascoded cell outputs, converter and integrator sizing, regulated idac cascodes, the servo's input filter, output stage, hold and precharge, matched servo mirrors, the gate capacitor on iu, and the simulator option rshunt) were reviewed in two parts by reading and hand calculation, each by a reviewer that had no part in them and had only the specification and the plan. Findings R1 to R7 are from the first part, R8 to R12 from the second.
+Fourteen changes to the plan made while building the revision (the bias of the copy cascodes from an Io replica in gm_core, self-cascoded stacks, cascoded cell outputs, converter and integrator sizing, regulated idac cascodes, the servo's input filter, output stage, hold and precharge, matched servo mirrors, the gate capacitor on iu, and the simulator option rshunt) were reviewed in two parts by reading and hand calculation, each by a reviewer that had no part in them and had only the specification and the plan. Findings R1 to R7 are from the first part and R8 to R12 from the second. A fifteenth change, a production trim that raised Vc when fine ran out, had its own review (R13 to R16) and was withdrawn.
 
 .. list-table::
    :header-rows: 1
@@ -221,7 +221,7 @@ Fourteen changes to the plan made while building the revision (the bias of the c
      - minor
      - None; the series resistors' zeros and C were set from the whole filter's AC run
      - ac and step benches
-     - Peaking 0.04 dB and overshoot at most 7.7% at the three corners
+     - Peaking at most 0.07 dB and overshoot at most 8.0% at the three corners (full sign-off run)
    * - R6
      - Changes 7, 9: the 2.4 mV offset budget leaves out the follower's source and the servo's load mirror
      - minor
@@ -264,3 +264,27 @@ Fourteen changes to the plan made while building the revision (the bias of the c
      - rshunt kept; the rows read the outcome (gains, cutoffs, levels), so a false point fails its row rather than passing
      - tune bench at ss_000C_1v71 with and without the option
      - With rshunt the three-copy operating point converged and matched the run without the compatibility mode. No deck yet fails on a fall-back by itself. Open, in pending under review-op-fallback
+   * - R13
+     - Change 15 (trim raises Vc when fine runs out at code 0): the cell error row would be judged at a Vc code that is not shipped, and at ff the shipped code carries several times the cell error limit
+     - serious
+     - Change withdrawn
+     - trim bench at ff_070C_1v89 with the change
+     - Confirmed: Vc went to code 31, the trimmed cutoff still read 1.068 to 1.094 MHz and the cell error at the production codes was 0.73 uA. The change was taken out; fc_trimmed stays in pending (note on the trim window)
+   * - R14
+     - Change 15: fc_typical is read at mid-scale Vc while the parts trim to Vc code 0 or 3, so the design centre sits off the fine range's middle
+     - moderate
+     - None: fc_typical is defined at mid-scale codes; the spread of 1.55 between ss and ff at 27 C exceeds the fine range's 1.36 wherever the centre sits
+     - trim bench at three corners
+     - tt trims to fine 2, ss to fine 14 and ff runs out below fine 0. Open under fc_trimmed
+   * - R15
+     - Change 15: a trim that cannot reach the cutoff returns codes without an error, and the Vc bisection assumed a monotonic cutoff
+     - moderate
+     - Withdrawn with the change; the production trim as kept reports a saturated fine search in its result
+     - pytest of trim/
+     - Not applicable after the withdrawal
+   * - R16
+     - Change 15: THD is not shown at the production codes (tt and ss ship at Vc code 0, the thd bench runs at mid scale)
+     - minor
+     - None yet
+     - thd bench at mid-scale codes only
+     - Open; THD is -38.5, -36.5 and -40.3 dBc at mid-scale codes (thd bench, tt, ss, ff)

@@ -25,7 +25,7 @@ Attempts
 --------
 
 1. Icm = (tune + 1.5) Iu / 2 (0.375 Io at code 0), as the plan fixes it: the
-   nominal step at code 0 moves 95 to 98 mV with 0.5 to 3.1% overshoot at the
+   nominal step moves 95 to 98 mV with 0.05 to 8.0% overshoot at the
    three corners (step bench), but the mismatch run fails as above.
 
 The row stands in the pending list. A second attempt needs either a higher Icm

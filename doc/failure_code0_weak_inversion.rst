@@ -49,7 +49,7 @@ Revision
 Icm now follows (tune + 1.5) Iu / 2 and is held at 20 Iu from code 38, which
 gives Ix = 0.375 Io at code 0, and the cells run at W/L = 1. Code 0 then has one
 operating point at the three corners: the step moves 95 to 98 mV with 0.05 to
-7.7% overshoot over codes 0, 12 and 63 (step bench), start-up settles within
+8.0% overshoot over codes 0, 12 and 63 (step bench, full sign-off run), start-up settles within
 6.3 us at tt, and the cell slope stays positive over both ends of the step
 (slope bench, 0.09 to 0.35). With mismatch the -50 mV end still clamps, which
 is described in the note on the code 0 step on mismatch samples.

@@ -30,6 +30,6 @@ Revision
 
 With the revision's converters (beta near 22 uA/V^2), the cascoded integrator
 copies and C1 and C2 set again from the whole filter, the 3:2 copy gives 0.5 to
-3.1% overshoot at tt, 0.05 to 2.1% at ss and 1.0 to 7.7% at ff over codes 0, 12
-and 63 (step bench, extracted core), and peaking 0.04, 0.005 and 0.07 dB at code
+3.3% overshoot at tt, 0.05 to 2.3% at ss and 1.0 to 8.0% at ff over codes 0, 12
+and 63 (step bench, full sign-off run, extracted core), and peaking 0.04, 0.001 and 0.07 dB at code
 12. Row stability is met.

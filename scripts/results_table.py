@@ -42,7 +42,7 @@ def main(config, values_csv, run_name):
     with open(values_csv) as handle:
         for record in csv.DictReader(handle):
             try:
-                figures[record["row"], record["where"].split("/")[0].split(",")[0]].append(float(record["value"]))
+                figures[record["row"], record["where"].split("/")[0].split(",")[0].split()[0]].append(float(record["value"]))
             except ValueError:
                 raise SystemExit(f"{values_csv}: unreadable value {record['value']!r} in row {record['row']}")
             netlists.add(record["netlist"])
@@ -68,7 +68,14 @@ def main(config, values_csv, run_name):
             status = f"stretch, {status}"
         print(f"| {row['name']} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {status} |")
     print()
-    print(f"Figures from the {' and '.join(sorted(netlists))} netlists, run {run_name}.")
+    # signoff labels a netlist by how the deck got it; the drawn core is extracted in both
+    kinds = {"schematic": "gm_core extracted from its layout with its capacitance, the other blocks from their schematics",
+             "configured": "gm_core alone, extracted from its layout with its capacitance"}
+    unknown = sorted(netlists - set(kinds))
+    if unknown:
+        raise SystemExit(f"{values_csv}: netlist kinds {unknown} have no description")
+    print(f"Figures from {run_name}, every figure on the extracted core: " +
+          "; ".join(f"{kinds[kind]} ({kind} in values.csv)" for kind in sorted(netlists)) + ".")
 
 
 if __name__ == "__main__":

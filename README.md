@@ -56,38 +56,41 @@ The trim runs at 27 C and 1.80 V from a measurement function (trim/, `run_trim`)
 
 ## Results
 
-Every row of the specification and the project's own rows, from the full sign-off run on the schematic netlists (`signoff run signoff/tomsqrtlowpass.toml`, 2026-12-22 23:42 UTC, 12 min 43 s on 8 cores, verdict SIGNOFF OPEN). Where a row holds several figures at a corner (tuning codes 0, 12 and 63, or supplies), the range is given. The table is generated from that run's values.csv by `python3 scripts/results_table.py`, and is not edited by hand.
+Every row of the specification and the project's own rows, from the last full sign-off run. Where a row holds several figures at a corner (tuning codes 0, 12 and 63, supplies, or samples), the range is given. The table is generated from that run's values.csv by `python3 scripts/results_table.py`, and is not edited by hand. The drawn core passed its own configuration in the same run (`signoff run signoff/gm_core.toml`: DRC, LVS, extraction, row core_slope at the three corners and its planted fault, SIGNOFF PASS).
 
 | Row | Limit | Unit | tt_027C_1v80 | ss_000C_1v71 | ff_070C_1v89 | Status |
 |---|---|---|---|---|---|---|
 | fc_typical | min 0.98, max 1.08 | MHz | 1.04 | not required | not required | met |
-| stopband | min 30 | dB | 44.07 | 49.42 | 39.6 | met |
-| stability | max 10 | % | 5.539 to 831.7 | 0 to 2300 | 8.428 to 158.3 | missed |
-| startup | max 20 | us | 1.735 to 50 | 1.992 to 43.15 | 0.5669 to 50 | missed |
-| fc_trimmed | min 0.97, max 1.03 | MHz | 0.9724 to 1.061 | 0.9879 to 1.05 | 0.9368 to 1.037 | missed |
-| fc_drift | min -15, max 15 | % | -0.3285 to -0.2579 | -1.488 to 0.1801 | -1.166 to 1.048 | met |
-| tune_ratio | min 5 |  | 6.742 | 0 | 3.885 | missed |
-| fc_code0 | max 0.5 | MHz | 0.4323 | 0.4651 | 1.3 | missed |
-| fc_code63 | min 2 | MHz | 2.477 | 1.713 | 2.905 | missed |
-| cell_error | max 0.1 | uA | 0.3051 | 0.3235 | 0.3033 | missed |
-| peaking | max 0.5 | dB | 0.1197 | 0.1555 | 0.4471 | met |
-| thd | max -35 | dBc | -41.26 | -30.19 | -39.01 | missed |
-| offset | min -15, max 15 | mV | -183.9 to 155.7 | not required | not required | missed |
-| startup_level | min -50, max 50 | mV | -195.5 to -11.2 | -315.5 to -4.94 | -16.88 to 55.59 | missed |
-| supply_current | max 400 | uA | 165.4 | not required | not required | met |
+| stopband | min 30 | dB | 36.01 | 38.42 | 33.67 | met |
+| stability | max 10 | % | 0.5078 to 3.324 | 0.05098 to 2.264 | 1.032 to 8.045 | met |
+| startup | max 20 | us | 0.46 to 6.253 | 1.328 to 13.37 | 0.3951 to 5.641 | met |
+| fc_trimmed | min 0.97, max 1.03 | MHz | 0.9881 to 1.006 | 0.9877 to 0.9994 | 1.162 to 1.185 | missed |
+| fc_drift | min -15, max 15 | % | -10.33 to 8.813 | -10.88 to 8.557 | -8.742 to 8.588 | met |
+| tune_ratio | min 5 |  | 5.46 | 5.674 | 6.041 | met |
+| fc_code0 | max 0.5 | MHz | 0.3532 | 0.4005 | 0.4033 | met |
+| fc_code63 | min 2 | MHz | 2.283 | 2.307 | 2.697 | met |
+| cell_error | max 0.1 | uA | 0.1373 | 0.2574 | 0.1024 | missed |
+| peaking | max 0.5 | dB | 0.03833 | 0.0008801 | 0.06507 | met |
+| thd | max -35 | dBc | -38.46 | -36.46 | -40.27 | met |
+| offset | min -15, max 15 | mV | -10.02 to 8.356 | not required | not required | met |
+| startup_level | min -50, max 50 | mV | -6.167 to 6.111 | -8.655 to 5.586 | -6.814 to 7.67 | met |
+| supply_current | max 400 | uA | 177.7 | not required | not required | met |
 | model_agreement | min -3, max 3 | % | no figure | no figure | no figure | no figure |
-| thd_stretch | max -40 | dBc | -41.26 | -30.19 | -39.01 | stretch, missed |
-| noise | max 300 | uVrms | 906.6 | 838.6 | 1045 | stretch, missed |
-| step_swing | min 90, max 110 | mV | -116.1 to 93.69 | 0 to 87.02 | 95.69 to 256.5 | missed |
-| code_change | min -50, max 50 | mV | 475.9 to 654 | -302.7 to 578.7 | 199.3 to 205.8 | missed |
-| cell_error_held | max 0.1 | uA | 0.3051 | 0.3781 | 0.339 | missed |
-| tune_law | min -2, max 2 | % | -0.1728 to 0.04454 | -100 to 0.04544 | -0.1148 to 0.06203 | missed |
-| icm_law | min -2, max 2 | % | 0.1938 to 0.2263 | -99.67 to 0.2211 | 0.1938 to 0.2356 | missed |
-| cell_slope | min 0 |  | -0.03942 to 0.144 | -0.06104 to 0.05232 | -0.0192 to 0.1864 | missed |
+| thd_stretch | max -40 | dBc | -38.46 | -36.46 | -40.27 | stretch, missed |
+| noise | max 300 | uVrms | 990.6 | 899.3 | 1167 | stretch, missed |
+| step_swing | min 90, max 110 | mV | 95.47 to 98.18 | 95.21 to 97.88 | 95.17 to 97.91 | met |
+| code_change | min -50, max 50 | mV | 6.12 to 8.197 | 5.417 to 7.369 | 6.884 to 9.537 | met |
+| cell_error_held | max 0.1 | uA | 0.1373 | 0.2574 | 0.1024 | missed |
+| tune_law | min -2, max 2 | % | -0.04222 to 0.04505 | -0.07108 to 0.03957 | -0.06636 to 0.3582 | met |
+| icm_law | min -2, max 2 | % | -0.0494 to 0.01857 | -0.0728 to 0.01953 | -0.07398 to 0.1012 | met |
+| cell_slope | min 0 |  | 0.1016 to 0.3402 | 0.09296 to 0.1729 | 0.103 to 0.3463 | met |
+| step0_overshoot | max 10 | % | 0 to 5.219e+05 | not required | not required | missed |
+| step0_swing | min 90, max 110 | mV | -4.533 to 985.7 | not required | not required | missed |
+| servo_lift | min -0.5, max 0.5 | % | -1.241 to 3.112 | -1.483 to 2.279 | -1.395 to 3.661 | missed |
 
-Figures from the schematic netlists, run signoff run signoff/tomsqrtlowpass.toml of 2026-12-22, 23:42 UTC.
+Figures from the full sign-off run signoff run signoff/tomsqrtlowpass.toml of 2026-12-23, 07:15 UTC (clean clone, 10 min 42 s for both configurations on 8 cores, verdict SIGNOFF OPEN), every figure on the extracted core: gm_core alone, extracted from its layout with its capacitance (configured in values.csv); gm_core extracted from its layout with its capacitance, the other blocks from their schematics (schematic in values.csv).
 
-Only rows printed as met are met, and no row is met at code 0, where the loop has no operating point (doc/failure_code0_weak_inversion.rst). The list of what is not met or not built yet is signoff/pending, which CI prints. Design failures met so far are described in doc/, and the review table is doc/design_review.rst.
+Only rows printed as met are met. The rows that miss, and the parts not built yet (the model and its bench, the datasheet, the THD sweep and the trim yield), stand in signoff/pending, which CI prints, each with its best figure and the note in doc/ that records its attempts. Both planted faults were caught in the run: the servo input filter bypassed (row stopband, 16.9 to 18.1 dB) and a gate drawn on the wrong net in the core (LVS). Design failures met so far are described in doc/, the review table is doc/design_review.rst, the headroom table doc/headroom.rst and the crossings doc/crossings.rst.
 
 ## Tools
 
