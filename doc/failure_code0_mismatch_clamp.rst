@@ -28,7 +28,17 @@ Attempts
    nominal step moves 95 to 98 mV with 0.05 to 8.0% overshoot at the
    three corners (step bench), but the mismatch run fails as above.
 
-The row stands in the pending list. A second attempt needs either a higher Icm
-ratio at code 0, which the +50 mV end of the step limits, a larger servo range
-at low codes with its front end scaled to keep fu / f0, or cells whose I3 copy
-mismatch is a smaller share of their output at code 0.
+2. Icm = (tune + 2) Iu / 2 (0.5 Io below code 38, the same 20 Iu cap): 13 of
+   30 samples overshoot more than 10% and 24 of 30 move outside 90 to 110 mV
+   (step0 bench, tt, extracted core). Only three samples still end on a rail,
+   but the others move anywhere from 29 to 137 mV, because at code 0 the
+   cells' small-signal gain spreads with the mismatch of their I3 copies and
+   half copies, and the servo restores unity gain only over its own time
+   constant (about 165 us at code 0, from fu / f0). The nominal step at ff then overshot 3.9%
+   instead of 8.0%. The change was taken out, because it leaves both rows
+   missed and moves the plan's Icm law.
+
+The row stands in the pending list. A third attempt needs cells whose copies
+match to a small share of their output at code 0 (larger devices, whose poles
+then sit closer to the loop) or a larger servo range with its front end scaled
+to keep fu / f0.
