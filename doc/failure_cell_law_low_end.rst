@@ -30,6 +30,14 @@ Attempts
    bias, and the upper devices self-cascoded: 0.137 uA at tt, with the static
    error above 0.5 uA within 0.077 uA.
 
-A third attempt needs the cells in stronger inversion at Io = 1 uA (W/L
-toward 0.6), which the headroom at code 63 and fine 15 at ss_000C_1v71 limits
-(doc/headroom.rst). The row stands in the pending list.
+3. Stack units at W/L 0.6 (l = 3.35 um, the plan's lower bound), to run the
+   cells in stronger inversion at Io = 1 uA, drawn and extracted as the
+   revision's core: 0.162 uA at tt, 0.386 uA at ss and 0.143 uA at ff (cell
+   bench, full sign-off run on a clean clone of that change). The error grew at
+   every corner, and the taller stack cost the filter elsewhere: fc_typical
+   rose to 1.20 MHz, code 63 at ss_000C_1v71 lost its operating point after the
+   step (141% overshoot) and tune_ratio at ss read 0. The change was taken out.
+
+The row stands in the pending list with the figures of attempt 2. The cell
+law near I2 = 0 and the static error of the Vc-trimmed cell stay above 0.1 uA
+with the stacked cell at the sizes the headroom at code 63 allows.
