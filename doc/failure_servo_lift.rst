@@ -32,7 +32,12 @@ Attempts
    -1.24% at tt, within 0.2% of attempt 1, since the doublet part was already
    small.
 
-A third attempt needs a cell law that stays within 0.5% between the
-operating points of cells A and C at every code, which the cells in weak and
-moderate inversion do not give. The row stands in the pending list with the
-figures above.
+3. The four PMOS turn copies of integ lengthened from L = 1 to 2 um, since an
+   operating point at code 0 showed the copy 1.5% above its diode (cell A's
+   path) from the drain-induced barrier lowering of its cascode: +2.95, +0.37
+   and -1.34% at tt, +4.0% at code 0 at ff, and the cutoff at code 12 rose to
+   1.064 MHz (lift and ac benches, extracted core). The change was taken out.
+
+The copy's ratio error is only part of G0 - 1, which changes sign between
+code 0 and code 63 with the cells' inversion level. The row stands in the
+pending list with the figures of attempt 2.
