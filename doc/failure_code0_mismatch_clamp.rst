@@ -40,13 +40,14 @@ Attempts
 
 3. The cells' I3 copies (xmd, xmdc) at four times their area (w=9.6 l=1.2, the
    same W/L), drawn and extracted, since at code 0 their weak-inversion mismatch
-   is about 14% a pair and sets most of the spread of the cells' small-signal
+   is about 14% a pair by hand estimate and sets most of the spread of the cells' small-signal
    gain: 22 of 30 samples overshoot more than 10% and 24 of 30 move outside 90
    to 110 mV (step0 bench, full sign-off run on a clean clone of that change).
    The larger gate capacitance on x slowed the I3 branch, fc_typical rose to
    1.081 MHz, and at ss_000C_1v71 the tune bench lost code 0 and the code
    change bench settled 86 mV off. The change was taken out.
 
-The row stands in the pending list with the figures of attempt 1. Matching
+The row stands in the pending list with the figures of attempt 1, the design
+as kept; attempt 2 reached 13 and 24 of 30 but moved the plan's Icm law. Matching
 the cells well enough at code 0 without slowing the loop needs a different
 copy structure, not larger devices alone.
