@@ -125,6 +125,32 @@ Cases from the second review
      - codes bench
      - Io within -0.17 to +0.04% and Icm within 0.19 to 0.23% of their laws over all 64 codes at tt; one sweep point at ss reads a collapsed state (listed). Revision: Io within -0.07 to +0.37% and Icm within -0.07 to +0.14% at the three corners; both rows met
 
+First runs of the revision
+--------------------------
+
+The plan's four first runs were made before the core was drawn and repeated on
+the extracted core. Their results on the circuit as kept are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 64
+
+   * - No.
+     - Run
+     - Result
+   * - 1
+     - gm_core alone at the code 0, 12 and 63 currents over both ends of the step, at ss_000C_1v71 and ff_070C_1v89 (slope bench; gm_core_dc and core_ac block benches at the crossings)
+     - The slope stays positive over the whole state range at the three corners (0.09 to 0.35), and the nominal step at code 0 (run 3) shows cell C following 1.5 times cell B with no output clamped at the -50 mV end. The core with code 12 bench currents keeps 0.96 to 1.05 MHz at the five crossings
+   * - 2
+     - The stack, Io source, I3 diode and buffer source at code 63 at ss_000C_1v71 with the step's top, at fine 15 and at the trim code (scripts/headroom.py)
+     - The Io source keeps 81 mV and the buffer source 188 mV, but xm3k's self-cascode is 0.13 to 0.16 V out of saturation at fine 13 and 15 (finding 14)
+   * - 3
+     - The whole filter's step and startup at code 0 at the three corners (step and startup benches)
+     - One operating point and no limit cycle: the step at code 0 moves 95 to 98 mV, and start-up settles within 6.3, 13.4 and 5.6 us at tt, ss and ff
+   * - 4
+     - The servo alone, then in the filter (servo block benches; lift, startup and offset benches)
+     - fu / f0 = 0.0023; lift +3.11, +0.33 and -1.24% at codes 0, 12 and 63 at tt (missed, finding 11); correction at the end of start-up -0.6, -4.5 and -19.6 nA at tt; 30-sample offset 3.06 mV sigma, each sample's correction printed by the offset bench (-0.75 to +0.57 uA)
+
 Findings on the revision
 ------------------------
 

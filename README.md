@@ -88,7 +88,7 @@ Every row of the specification and the project's own rows, from the last full si
 | step0_swing | min 90, max 110 | mV | -4.533 to 985.7 | not required | not required | missed |
 | servo_lift | min -0.5, max 0.5 | % | -1.241 to 3.112 | -1.483 to 2.279 | -1.395 to 3.661 | missed |
 
-Figures from the full sign-off run signoff run signoff/tomsqrtlowpass.toml of 2026-12-23, 07:15 UTC (clean clone, 10 min 42 s for both configurations on 8 cores, verdict SIGNOFF OPEN), every figure on the extracted core: gm_core alone, extracted from its layout with its capacitance (configured in values.csv); gm_core extracted from its layout with its capacitance, the other blocks from their schematics (schematic in values.csv).
+Figures from the full sign-off run signoff run signoff/tomsqrtlowpass.toml of 2026-12-23, 08:12 UTC (clean clone, 10 min 1 s for both configurations on 8 cores, verdict SIGNOFF OPEN), every figure on the extracted core: gm_core alone, extracted from its layout with its capacitance (configured in values.csv); gm_core extracted from its layout with its capacitance, the other blocks from their schematics (schematic in values.csv).
 
 Only rows printed as met are met. The rows that miss, and the parts not built yet (the model and its bench, the datasheet, the THD sweep and the trim yield), stand in signoff/pending, which CI prints, each with its best figure and the note in doc/ that records its attempts. Both planted faults were caught in the run: the servo input filter bypassed (row stopband, 16.9 to 18.1 dB) and a gate drawn on the wrong net in the core (LVS). Design failures met so far are described in doc/, the review table is doc/design_review.rst, the headroom table doc/headroom.rst and the crossings doc/crossings.rst.
 
