@@ -23,5 +23,5 @@ An RC low-pass (res_high_po w=0.35 l=215, about 200 kOhm, and a 1 pF MIM)
 sits on the pair's in-side gate only. The stopband came back to 36.0 dB at tt,
 38.4 dB at ss and 33.7 dB at ff (ac bench, extracted core). A matching filter
 on the v2 side was tried first and removed: its capacitance loads v2 near f0
-and raised Q. The planted fault tests/faults/servo_filter_bypassed.patch
+and raised Q. The planted fault tests/cases/servo_filter_bypassed.patch
 takes the pair's gate from ahead of the filter and must fail row stopband.

@@ -115,6 +115,6 @@ The project needs ngspice (45 here), Python 3.11 with pytest, KLayout's Python m
 | benches/ | sign-off decks, the command benches (offset, cell, trim) and benches/blocks/ for block testbenches |
 | trim/ | the production trim |
 | signoff/ | the two sign-off configurations, the locked limits copy and the pending list |
-| tests/ | pytest with its inputs in tests/cases/, and the planted faults in tests/faults/ |
+| tests/ | pytest, with its inputs and the planted faults (patches applied to a copy by signoff) in tests/cases/ |
 | doc/ | design review table, headroom table, crossings, design failure notes, the drawn core |
 | scripts/ | blocksim for block testbenches, headroom.py, crossings.py, and results_table.py for the table above |
