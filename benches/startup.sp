@@ -7,9 +7,12 @@ x0 vdd out0 vcm0 sig ti1a ti2a tioa filter_copy tune=0
 x12 vdd out12 vcm12 sig ti1b ti2b tiob filter_copy tune=12
 x63 vdd out63 vcm63 sig ti1c ti2c tioc filter_copy tune=63
 xtm12 vdd outtm12 vcmtm12 sig ti1d ti2d tiod filter_copy tune=12 tm=1 tm_to=0 tchange=30u
-.save all @m.x0.xdut.xservo.xcasc_source.msky130_fd_pr__pfet_01v8_lvt[id] @m.x0.xdut.xservo.xcasc_sink.msky130_fd_pr__nfet_01v8_lvt[id] @m.x12.xdut.xservo.xcasc_source.msky130_fd_pr__pfet_01v8_lvt[id] @m.x12.xdut.xservo.xcasc_sink.msky130_fd_pr__nfet_01v8_lvt[id] @m.x63.xdut.xservo.xcasc_source.msky130_fd_pr__pfet_01v8_lvt[id] @m.x63.xdut.xservo.xcasc_sink.msky130_fd_pr__nfet_01v8_lvt[id]
 .tran 10n 60u 0 40n uic
 .control
+save all
+foreach copy 0 12 63
+  save @m.x{$copy}.xdut.xservo.xcasc_source.msky130_fd_pr__pfet_01v8_lvt[id] @m.x{$copy}.xdut.xservo.xcasc_sink.msky130_fd_pr__nfet_01v8_lvt[id]
+end
 run
 
 * settling after the ramp, against the level at the end of the run
@@ -41,20 +44,12 @@ foreach copy 0 63
   print level_mv
 end
 * offset loop's correction into v1 at the end of the run, after its release
-let correction = @m.x0.xdut.xservo.xcasc_source.msky130_fd_pr__pfet_01v8_lvt[id] - @m.x0.xdut.xservo.xcasc_sink.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran servo_ua avg correction from=55u to=60u
-let servo_na = 1e9*servo_ua
-echo copy 0
-print servo_na
-let correction = @m.x12.xdut.xservo.xcasc_source.msky130_fd_pr__pfet_01v8_lvt[id] - @m.x12.xdut.xservo.xcasc_sink.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran servo_ua avg correction from=55u to=60u
-let servo_na = 1e9*servo_ua
-echo copy 12
-print servo_na
-let correction = @m.x63.xdut.xservo.xcasc_source.msky130_fd_pr__pfet_01v8_lvt[id] - @m.x63.xdut.xservo.xcasc_sink.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran servo_ua avg correction from=55u to=60u
-let servo_na = 1e9*servo_ua
-echo copy 63
-print servo_na
+foreach copy 0 12 63
+  let correction = @m.x{$copy}.xdut.xservo.xcasc_source.msky130_fd_pr__pfet_01v8_lvt[id] - @m.x{$copy}.xdut.xservo.xcasc_sink.msky130_fd_pr__nfet_01v8_lvt[id]
+  meas tran servo_ua avg correction from=55u to=60u
+  let servo_na = 1e9*servo_ua
+  echo copy $copy
+  print servo_na
+end
 .endc
 .end

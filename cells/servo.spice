@@ -31,7 +31,8 @@ xcap_state2 state vss sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5
 
 * reset level
 * 0.5 uA brings the state to this level by the end of a 10 us supply ramp
-* the diode's density puts ref at the pair load's own level, so it can precharge that load
+* the wide diode brings ref within about 10 mV of the pair load's own level (l = 2 against 20),
+* close enough to precharge that load
 xref_bias ref vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xref_diode ref ref vss vss sky130_fd_pr__nfet_01v8_lvt w=224 l=2 nf=28 ad=64.96 as=64.96 pd=460.32 ps=460.32
 
@@ -43,10 +44,10 @@ xshort amp hold mirror vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 a
 xconnect amp run state vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * precharge in the first part of the hold
-* at 2.5 nA the load's 0.4 pF and the tail's well capacitance take 50 to 200 us to charge, and
-* the state integrates every millivolt that the load moves after release. the load is tied to ref
-* and the tail gets ten times its current for the first 20 us or so, so the pair settles on its
-* own for the rest of the hold
+* at 2.5 nA the load's 1.3 pF of gate and the tail's well capacitance take 50 to 200 us to charge,
+* and the state integrates what the load still moves after release. the load is tied to ref and the
+* tail gets ten times its current for the first 20 us or so, so the pair settles on its own for the
+* rest of the hold
 xprecharge mirror early ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xboost_source boost vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=10 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 xboost_switch tail early_b boost vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -60,10 +61,12 @@ xfollow_ref_bias2 follow_ref vbp follow_ref_mid vdd sky130_fd_pr__pfet_01v8_lvt 
 xfollow_ref vss ref follow_ref follow_ref sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 
 * output pairs, tails 0.375 iz each
-* two pairs with 4:1 devices in opposite sense cut the centre gm to 0.64 of one pair
-* and keep it flat within 7% up to a correction of Io. The lower gm keeps the follower
-* and reference noise at v1 down and leaves the range at 1.5 Io.
-* wide lvt devices in isolated p-wells stay near weak inversion up to code 63, so gm follows Io within 20%
+* two pairs with 4:1 devices in opposite sense cut the centre gm to 0.64 of one pair and keep it
+* flat within 7% up to a correction of io. the lower gm keeps the follower and reference noise at v1
+* down and leaves the range at 1.5 io
+* wide lvt devices in isolated p-wells stay near weak inversion up to code 63, so gm follows io within 20%
+* the stage stays on v1 while held, with the state parked at ref, so it carries only its own offset
+* and release opens only the reset switch
 xiz_diode iz iz vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xout_tail1 common1 iz vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xout_tail2 common2 iz vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -82,8 +85,7 @@ xturn_p turn_high load_sink vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=8 ad
 * cascoded like the source copy, so both pmos copies see the same drain voltage
 xturn_pk turn bias_cascode turn_high vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 * the diode gets its own half-width copy of the sink cascode, so diode and sink see the same
-* drain voltage. at code 63 the sink's 0.1 V is below its saturation voltage, and the
-* unmatched mirror put a 12 mV step on the output at release
+* drain voltage; at code 63 the sink's 0.1 V is below its saturation voltage
 xturn_k turn turn turn_low vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xturn_n turn_low turn vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xsink sink_out turn vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
@@ -97,11 +99,6 @@ xcasc_sink v1 turn sink_out vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32
 xbias_cascode_n bias_cascode iz vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbias_cascode_b bias_cascode bias_cascode bias_cascode_mid bias_cascode_mid sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbias_cascode_a bias_cascode_mid bias_cascode_mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* no dump while held
-* the output stage stays on v1 with the state parked at ref, so it carries only its own offset.
-* dumping it to the rails and reconnecting at release put a 0.2 pC kick into v1 and a spike of
-* more than 5 mV on the output
 
 * release delay, 1/40 of the bias unit into 1.1 pF
 xdelay_bias1 delay_mid vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

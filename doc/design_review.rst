@@ -143,7 +143,7 @@ the extracted core. Their results on the circuit as kept are these.
      - The slope stays positive over the whole state range at the three corners (0.09 to 0.35), and the nominal step at code 0 (run 3) shows cell C following 1.5 times cell B with no output clamped at the -50 mV end. The core with code 12 bench currents keeps 0.96 to 1.05 MHz at the five crossings
    * - 2
      - The stack, Io source, I3 diode and buffer source at code 63 at ss_000C_1v71 with the step's top, at fine 15 and at the trim code (scripts/headroom.py)
-     - The Io source keeps 81 mV and the buffer source 188 mV, but xm3k's self-cascode is 0.13 to 0.16 V out of saturation at fine 13 and 15 (finding 14)
+     - The Io source keeps at least 229 mV and the buffer source 195 mV, but xm3k's self-cascode sits at the edge of saturation (-6 to +5 mV) at fine 14 and 15 with the step's top, inside the 50 mV margin (finding 14)
    * - 3
      - The whole filter's step and startup at code 0 at the three corners (step and startup benches)
      - One operating point and no limit cycle: the step at code 0 moves 95 to 98 mV, and start-up settles within 6.3, 13.4 and 5.6 us at tt, ss and ff
@@ -189,7 +189,7 @@ The plan's revision after the first cut was reviewed by reading and hand calcula
      - serious
      - Cell W/L = 1 from the headroom table; low-voltage regulated cascodes on the idac outputs
      - scripts/headroom.py (doc/headroom.rst); tune and trim benches at ss_000C_1v71
-     - The rows hold at ss: tune ratio 5.67, trimmed cutoff 0.988 to 0.999 MHz with fine 14, fc_code63 2.31 MHz. The table misses its 50 mV margin in three places: xm3k's self-cascode is 0.13 to 0.16 V out of saturation at code 63 with fine 13 and 15 at ss, the I3 copy cascodes are up to 0.11 V short at ff, and the output cascodes on vcn are up to 0.14 V short at code 63 (and 0.21 V in test mode at ff). The io headroom keeps 81 mV and the buffer source 188 mV. Listed in pending under headroom
+     - The rows hold at ss: tune ratio 5.67, trimmed cutoff 0.988 to 0.999 MHz with fine 14, fc_code63 2.31 MHz. The table misses its 50 mV margin in three places: xm3k's self-cascode is at the edge of saturation (-6 to +5 mV) at code 63 with fine 14 and 15 at the step's top at ss, the I3 copy cascodes are up to 0.11 V short at ff, and the output cascodes on vcn are up to 0.14 V short at code 63 (0.21 V in test mode at ff). The io headroom keeps 229 mV and the buffer source 195 mV. A first version of the table took its operating points from the solver, which failed on six conditions (among them ss code 63 at fine 13 to 15) and showed xm3k 0.16 V out of saturation and 81 mV of io headroom; the table now reads the end of a power-up transient (note on the false operating point). Listed in pending under headroom
    * - 15
      - Q up to 0.86 at ff overshoots 10.6%, and the first cut's steps overshot 2.2 to 2.4 points more than their peaking implied
      - serious

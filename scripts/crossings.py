@@ -4,13 +4,15 @@
 Writes doc/crossings_table.rst with every printed figure beside its typical value.
 """
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import spicerun  # noqa: E402
 
 # name: process, temperature, supply, passive corner
 CROSSINGS = {
@@ -24,9 +26,6 @@ CROSSINGS = {
 BENCHES = ["bias_dc", "trimdac_dc", "idac_dc", "vcdac_dc", "gm_core_dc", "core_ac", "tmux_dc", "buf_tran",
            "servo_dc", "servo_hold"]
 
-VALUE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)")
-
-
 def run(job):
     bench, crossing = job
     process, temp, vdd, rescap = CROSSINGS[crossing]
@@ -34,12 +33,8 @@ def run(job):
                            f"{vdd:.2f}", rescap], cwd=ROOT, capture_output=True, text=True)
     if done.returncode:
         return job, None
-    values = {}
-    for line in done.stdout.splitlines():
-        match = VALUE.match(line.strip())
-        if match:
-            values.setdefault(match[1], match[2])
-    return job, values
+    # the first value of each name, as the benches print one figure a name
+    return job, {name: f"{found[0]:.6g}" for name, found in spicerun.values(done.stdout).items()}
 
 
 def main():

@@ -1,23 +1,28 @@
 #!/usr/bin/env python3
-"""Saturation margins and inversion levels of the filter's critical devices, from operating points.
+"""Saturation margins and inversion levels of the filter's critical devices, at the end of a power-up transient.
 
 Writes doc/headroom.rst. Runs outside sign-off, on the schematic netlists, one ngspice a condition.
 """
 import math
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import spicerun  # noqa: E402
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 CORNERS = {"tt_027C_1v80": ("tt", 27, 1.80), "ss_000C_1v71": ("ss", 0, 1.71), "ff_070C_1v89": ("ff", 70, 1.89)}
 SLOPE_FACTOR = 1.3
 THERMAL_VOLTAGE = 0.02585
 MARGIN = 0.05
+
+# end of the power-up transient: the filter settles within 15 us of the ramp and the servo is released
+SETTLED = 60e-6
 
 # devices that must stay saturated, by group; the cells' vc and switch devices run in triode on purpose
 GROUPS = {
@@ -44,25 +49,33 @@ def device_path(cell, device):
 def deck(name, process, temp, vdd, tune, fine, offset_mv, test_mode):
     lines = [f"* {name}", f".lib {KIT} {process}", f".temp {temp}", f".param vdd={vdd}", ".option rshunt=1e12"]
     lines += [f".include {path}" for path in sorted((ROOT / "cells").glob("*.spice"))]
-    lines += [f".include {ROOT}/benches/fixture.spice", "vvdd vdd 0 {vdd}"]
+    lines += [f".include {ROOT}/benches/fixture.spice", "vvdd vdd 0 pwl(0 0 10u {vdd})"]
     if test_mode:
         lines += ["vsig sig 0 0", "iti1 0 ti1 1u", "iti2 0 ti2 10u", "vtio tio 0 0.9",
                   f"xf vdd out vcm sig ti1 ti2 tio filter_copy tune=12 fine={fine} tm=1"]
     else:
         lines += [f"vsig sig 0 {offset_mv}m", f"xf vdd out vcm sig ti1 ti2 tio filter_copy tune={tune} fine={fine}"]
-    lines += [".control", "op"]
+
+    # name and vector of every figure
+    probes = {}
     for cell in CELLS:
         for devices in [*GROUPS.values(), [*MATCHED, *MATCHED.values()]]:
             for device in devices:
-                path = device_path(cell, device)
-                tag = f"{cell}_{device}"
-                lines += [f"let {tag}_vds = abs({path}[vds])", f"let {tag}_vdsat = abs({path}[vdsat])",
-                          f"let {tag}_id = abs({path}[id])", f"let {tag}_gm = abs({path}[gm])",
-                          f"print {tag}_vds {tag}_vdsat {tag}_id {tag}_gm"]
+                for parameter in ("vds", "vdsat", "id", "gm"):
+                    probes[f"{cell}_{device}_{parameter}"] = f"{device_path(cell, device)}[{parameter}]"
     buffer = "@m.xf.xdut.xbuf.xms.msky130_fd_pr__pfet_01v8_lvt"
-    lines += [f"let buffer_margin = abs({buffer}[vds]) - abs({buffer}[vdsat])", "print buffer_margin",
-              "print v(xf.xdut.io_a) v(xf.xdut.iob) v(xf.xdut.ioc)", ".endc", ".end"]
-    return "\n".join(lines)+ "\n"
+    probes["buffer_vds"] = f"{buffer}[vds]"
+    probes["buffer_vdsat"] = f"{buffer}[vdsat]"
+    for node in ("io_a", "iob", "ioc"):
+        probes[f"top_{node}"] = f"v(xf.xdut.{node})"
+
+    # the three-stage loop and the servo make the operating point solver fall back at some
+    # corners, so every figure is the last point of a power-up transient instead
+    lines += [".control", "save " + " ".join(probes.values()), f"tran 50n {SETTLED} 0 100n uic"]
+    for tag, vector in probes.items():
+        lines += [f"let {tag} = abs({vector})", f"let {tag} = {tag}[length({tag}) - 1]", f"print {tag}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def inversion(gm, current):
@@ -73,18 +86,6 @@ def inversion(gm, current):
     return ((2 / ratio - 1) ** 2 - 1) / 4
 
 
-VALUE = re.compile(r"^(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
-def parse(text):
-    found = {}
-    for line in text.splitlines():
-        match = VALUE.match(line.strip())
-        if match:
-            found[match[1]] = float(match[2])
-    return found
-
-
 def run(condition):
     name, process, temp, vdd, tune, fine, offset_mv, test_mode = condition
     folder = ROOT / "build/headroom" / name
@@ -93,11 +94,12 @@ def run(condition):
     (folder / "deck.sp").write_text(deck(name, process, temp, vdd, tune, fine, offset_mv, test_mode))
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                           env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    values = parse(done.stdout)
-    if done.returncode or not values:
-        raise RuntimeError(f"{name}: ngspice failed, see {folder / 'run.log'}")
-    return name, values
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    problems = spicerun.failures(log)
+    if done.returncode or problems:
+        raise RuntimeError(f"{name}: ngspice failed ({'; '.join(problems[:3])}), see {folder / 'run.log'}")
+    return name, {tag: found[-1] for tag, found in spicerun.values(log).items()}
 
 
 def summary(values):
@@ -109,8 +111,8 @@ def summary(values):
     row["vds match"] = max(abs(values[f"{cell}_{first}_vds"] - values[f"{cell}_{second}_vds"])
                            for cell in CELLS for first, second in MATCHED.items())
     row["ic"] = [inversion(values[f"{cell}_xmt1_gm"], values[f"{cell}_xmt1_id"]) for cell in CELLS]
-    row["io headroom"] = min(values["vdd"] - values[f"v(xf.xdut.{node})"] for node in ("io_a", "iob", "ioc"))
-    row["buffer source"] = values["buffer_margin"]
+    row["io headroom"] = min(values["vdd"] - values[f"top_{node}"] for node in ("io_a", "iob", "ioc"))
+    row["buffer source"] = values["buffer_vds"] - values["buffer_vdsat"]
     return row
 
 
@@ -145,7 +147,8 @@ def main():
     worst = {group: min(row[group] for _, row in rows) for group in groups}
     out = ROOT / "doc/headroom.rst"
     text = ["Headroom of the geometric-mean cells", "=====================================", "",
-            "Generated by scripts/headroom.py from operating points of the schematic netlists",
+            "Generated by scripts/headroom.py from the end of a 60 us power-up transient of the schematic",
+            "netlists, with the kit's typical passives",
             f"(fine code {fine_trim} stands for the slow corner's trim code). Each entry is the smallest",
             "Vds - Vdsat of its group over cells a, b and c, and io headroom is vdd less the highest",
             "cell top node, which the tuning DAC's output must hold. The input sits at vcm - 50 mV",

@@ -40,6 +40,14 @@ def test_failures_are_found():
     assert len(spicerun.failures(broken)) == 2
 
 
+def test_failed_operating_point_is_found():
+    # a solver that recovers on a later method is no failure; one that runs out of methods is
+    recovered = "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n"
+    assert spicerun.failures(recovered) == []
+    exhausted = "Warning: True gmin stepping failed\nNote: Starting source stepping\nWarning: source stepping failed\n"
+    assert spicerun.failures(exhausted) == ["Warning: source stepping failed"]
+
+
 def test_run_needs_the_sign_off_environment(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)

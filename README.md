@@ -102,7 +102,7 @@ The project needs ngspice (45 here), Python 3.11 with pytest, KLayout's Python m
 | `make layout` | draws gm_core into build/layout/gm_core.gds and writes doc/gm_core_layout.png |
 | `make test` | draws the core, runs pytest, then `signoff run signoff/gm_core.toml` and `signoff run signoff/tomsqrtlowpass.toml` |
 | `make blocks` | runs the block testbenches in benches/blocks/ at typical with scripts/blocksim |
-| `make headroom` | writes doc/headroom.rst from operating points of the schematic (fine 14 is the slow corner's trim code) |
+| `make headroom` | writes doc/headroom.rst from the end of a power-up transient of the schematic (fine 14 is the slow corner's trim code) |
 | `make crossings` | runs each block's testbench listed in scripts/crossings.py at the five crossings and writes doc/crossings_table.rst |
 | `bash .ci/run` | what CI runs: installs what is missing, then `make test` |
 
