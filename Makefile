@@ -3,7 +3,7 @@ CORNER := tt_027C_1v80
 BENCHES := ac tune thd step startup change idd noise codes slope step0 lift offset cell trim model
 PYTHON ?= python3
 
-.PHONY: sim test signoff blocks headroom crossings thd-sweep trim-yield layout clean
+.PHONY: sim test signoff blocks headroom crossings thd-sweep trim-yield plots layout clean
 
 sim: layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
@@ -30,8 +30,18 @@ layout:
 		view.load_layer_props(sys.argv[2]); view.max_hier(); view.zoom_fit(); view.save_image(sys.argv[3], 1200, 500)' \
 		build/layout/gm_core.gds $$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/gm_core_layout.png
 
-thd-sweep trim-yield:
-	@echo "$@: not built yet, listed in signoff/pending" >&2; exit 1
+thd-sweep: layout
+	$(PYTHON) scripts/thd_sweep.py
+
+trim-yield: layout
+	$(PYTHON) scripts/trim_yield.py
+
+# from a full sign-off run of the filter and the THD sweep
+RUN := build/signoff/tomsqrtlowpass
+RUN_NAME ?= the last full sign-off run
+plots:
+	$(PYTHON) scripts/plots.py $(RUN) build/thd-sweep/thd.json doc/plots
+	$(PYTHON) scripts/datasheet_tables.py $(RUN) "$(RUN_NAME)"
 
 clean:
 	rm -rf build

@@ -110,11 +110,17 @@ def cell_error(name, vcode, fine=8, i2=10e-6, temp=None, vdd=None):
 
 
 def triangle_error(name, vcode, fine=8, temp=None, vdd=None):
-    """Largest |I(tio) - sqrt(I1 I2)| with I1 = 1 uA and I2 a 0 to 10 uA triangle."""
+    """Largest |I(tio) - sqrt(I1 I2)| with I1 = 1 uA and I2 a 0 to 10 uA triangle.
+
+    The run folder also gets triangle_<name>.txt for the datasheet: time, i2 and the signed
+    cell_error I(tio) - sqrt(I1 I2), in s and A, at the transient's own time points."""
     # a 2 ms period, 1 ms a slope, so the lag of the one-way output near I2 = 0 stays under 0.01 uA
     analysis = ("tran 0.5u 2m 0 1u\n"
                 "let error = abs(-i(vtio) - sqrt(1e-6*abs(i(vti2))))\n"
-                "let worst = maximum(error)\nprint worst")
+                "let worst = maximum(error)\nprint worst\n"
+                "let i2 = abs(i(vti2))\n"
+                "let cell_error = -i(vtio) - sqrt(1e-6*i2)\n"
+                f"set wr_singlescale\nset wr_vecnames\nwrdata triangle_{name}.txt i2 cell_error")
     source = "pwl(0 0 1m 10u 2m 0)"
     found = run(name, TEST_MODE.format(i2=source, fine=fine, vcode=vcode, analysis=analysis), temp=temp, vdd=vdd)
     return one(found, "worst", name)

@@ -29,5 +29,9 @@ let fc12_mhz = f12/1e6
 let fc63_mhz = f63/1e6
 let ratio = f63/f0
 print fc0_mhz fc12_mhz fc63_mhz ratio
+* response for the datasheet, into the run folder: frequency, gain0, gain12, gain63
+set wr_singlescale
+set wr_vecnames
+wrdata tune_ac.txt gain0 gain12 gain63
 .endc
 .end

@@ -369,7 +369,8 @@ def run_paths(run, folder, tune, fine, vcode, dv1, dv2, tag, ac=False, noise=Fal
     return result
 
 
-# servo: released after power-up with the nodes held, in a step of +/- 1 mV against v2
+# servo: released after power-up with the nodes held, in a step against v2; one copy and two runs,
+# so a mismatch sample draws the same devices for both steps
 SERVO_DECK = """vvdd vdd 0 pwl(0 0 10u {{vdd}})
 xbias vdd 0 iref vbp itrim bias
 iref iref 0 1u
@@ -377,45 +378,35 @@ rtrim itrim 0 100k
 vtm tm 0 0
 vv1 v1 0 {v1}
 vv2 v2 0 {v2}
-iz_p vdd izp {iz}
-iz_n vdd izn {iz}
-vinp ins_p 0 {high}
-rinp ins_p inp 1k
-vinn ins_n 0 {low}
-rinn ins_n inn 1k
-xservo_p vdd 0 inp v2 v1 izp vbp tm servo
-xservo_n vdd 0 inn v2 v1 izn vbp tm servo
+iz vdd iz {iz}
+vin ins 0 {level}
+rin ins in 1k
+xservo vdd 0 in v2 v1 iz vbp tm servo
 .control
-save {probes}
+save {source} {sink}
 tran 50n {stop} 0 100n
-let out_p = {source_p} - {sink_p}
-let out_n = {source_n} - {sink_n}
-meas tran p1 find out_p at={t1}
-meas tran p2 find out_p at={t2}
-meas tran n1 find out_n at={t1}
-meas tran n2 find out_n at={t2}
-print p1 p2 n1 n2
+let correction = {source} - {sink}
+meas tran early find correction at={t1}
+meas tran late find correction at={t2}
+print early late
 .endc
 """
 
-SERVO_SOURCE = "@m.{copy}.xcasc_source.msky130_fd_pr__pfet_01v8_lvt[id]"
-SERVO_SINK = "@m.{copy}.xcasc_sink.msky130_fd_pr__nfet_01v8_lvt[id]"
+SERVO_SOURCE = "@m.xservo.xcasc_source.msky130_fd_pr__pfet_01v8_lvt[id]"
+SERVO_SINK = "@m.xservo.xcasc_sink.msky130_fd_pr__nfet_01v8_lvt[id]"
 SERVO_STEP = 1e-3
 SERVO_WINDOW = (55e-6, 75e-6)
 
 
 def run_servo(run, v1, v2, iz, tag="model_servo"):
-    currents = {f"{kind}_{side}": pattern.format(copy=f"xservo_{side}")
-                for side in ("p", "n") for kind, pattern in (("source", SERVO_SOURCE), ("sink", SERVO_SINK))}
-    body = SERVO_DECK.format(v1=f"{v1:.6f}", v2=f"{v2:.6f}", iz=f"{iz:.6e}", high=f"{v2 + SERVO_STEP:.6f}",
-                             low=f"{v2 - SERVO_STEP:.6f}", probes=" ".join(currents.values()),
-                             stop=f"{SERVO_WINDOW[1] + 1e-6:.3e}", t1=f"{SERVO_WINDOW[0]:.3e}",
-                             t2=f"{SERVO_WINDOW[1]:.3e}", **currents)
-    found = run(tag, body)
-    span = SERVO_WINDOW[1] - SERVO_WINDOW[0]
-    rising = (found["p2"][-1] - found["p1"][-1]) / span
-    falling = (found["n2"][-1] - found["n1"][-1]) / span
-    return {"rising": rising, "falling": falling, "step": SERVO_STEP}
+    slopes = {}
+    for side, sign in (("rising", 1), ("falling", -1)):
+        body = SERVO_DECK.format(v1=f"{v1:.6f}", v2=f"{v2:.6f}", iz=f"{iz:.6e}", level=f"{v2 + sign * SERVO_STEP:.6f}",
+                                 source=SERVO_SOURCE, sink=SERVO_SINK, stop=f"{SERVO_WINDOW[1] + 1e-6:.3e}",
+                                 t1=f"{SERVO_WINDOW[0]:.3e}", t2=f"{SERVO_WINDOW[1]:.3e}")
+        found = run(f"{tag}_{side}", body)
+        slopes[side] = (found["late"][-1] - found["early"][-1]) / (SERVO_WINDOW[1] - SERVO_WINDOW[0])
+    return {**slopes, "step": SERVO_STEP}
 
 
 def folder():

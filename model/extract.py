@@ -27,16 +27,22 @@ def extract(run, folder, settings=((12, 8, 16),), noise=True):
     replica = blocks.run_replica(run, folder, first["vcp"], vcm)
 
     params = {"dacs": dacs, "cells": cells, "replica": replica, "paths": []}
-    for tune, fine, vcode in settings:
-        # the held levels come from the model's own dc solution on the first pass's laws
-        index = settings.index((tune, fine, vcode))
-        guess = blocks.run_paths(run, folder, tune, fine, vcode, GUESS_V1, 0.0, f"model_paths_{index}_guess") \
-            if (tune, fine, vcode) != (12, 8, 16) else first
-        iz = dac_current(dacs, "iz", tune, fine)
-        guess["servo"] = blocks.run_servo(run, vcm + GUESS_V1, guess["vcm"], iz, tag=f"model_servo_{index}")
-        point = Model({**params, "paths": [guess]}).point(tune, fine, vcode)
-        path = blocks.run_paths(run, folder, tune, fine, vcode, point.v1 - guess["vcm"], point.v2 - guess["vcm"],
-                                f"model_paths_{index}", ac=True, noise=noise)
-        path["servo"] = blocks.run_servo(run, point.v1, point.v2, iz, tag=f"model_servo_{index}_point")
-        params["paths"].append(path)
+    for index, setting in enumerate(settings):
+        add_setting(run, folder, params, *setting, noise=noise, guess=first if setting == (12, 8, 16) else None,
+                    tag=f"model_paths_{index}")
     return params
+
+
+def add_setting(run, folder, params, tune, fine, vcode, noise=True, guess=None, tag="model_paths"):
+    """Open-loop run at one more setting, held at the levels that the model solves on a first pass."""
+    dacs = params["dacs"]
+    if guess is None:
+        guess = blocks.run_paths(run, folder, tune, fine, vcode, GUESS_V1, 0.0, f"{tag}_guess")
+    iz = dac_current(dacs, "iz", tune, fine)
+    guess["servo"] = blocks.run_servo(run, guess["vcm"] + GUESS_V1, guess["vcm"], iz, tag=f"{tag}_servo_guess")
+    point = Model({**params, "paths": [guess]}).point(tune, fine, vcode)
+    path = blocks.run_paths(run, folder, tune, fine, vcode, point.v1 - guess["vcm"], point.v2 - guess["vcm"], tag,
+                            ac=True, noise=noise)
+    path["servo"] = blocks.run_servo(run, point.v1, point.v2, iz, tag=f"{tag}_servo")
+    params["paths"].append(path)
+    return path

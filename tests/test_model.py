@@ -149,3 +149,13 @@ def test_missing_and_garbled_block_results(tmp_path):
         blocks.table(tmp_path, "nan.txt")
     (tmp_path / "good.txt").write_text(" ix fa\n 1.0 2.0\n 2.0 4.0\n")
     assert list(blocks.table(tmp_path, "good.txt")["fa"]) == [2.0, 4.0]
+
+
+def test_open_loop_deck_holds_every_block_and_wire_load_of_the_top():
+    top = [line.split() for line in (ROOT / "cells" / "tomsqrtlowpass.spice").read_text().splitlines()
+           if line[:1] and line[:1] in "xc"]
+    deck = [line.split() for line in blocks.PATHS_DECK.splitlines() if line[:1] and line[:1] in "xc"]
+    assert sorted(words[-1] for words in top if words[0].startswith("x")) == \
+        sorted(words[-1] for words in deck if words[0].startswith("x"))
+    assert sorted((words[0], words[-1]) for words in top if words[0].startswith("cw_")) == \
+        sorted((words[0], words[-1]) for words in deck if words[0].startswith("cw_"))

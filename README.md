@@ -54,6 +54,10 @@ SPICE port order of `tomsqrtlowpass` (cells/tomsqrtlowpass.spice): vdd vss in ou
 
 The trim runs at 27 C and 1.80 V from a measurement function (trim/, `run_trim`). It first bisects the Vc code for the sign change of the cell error in test mode, with I1 = 1 uA, I2 = 10 uA and tio at 0.9 V, then takes the neighbour with the smaller error. With that code held it bisects the fine code for a 1.0 MHz cutoff at tuning code 12. Ties go to the lower code. A reading that is not a finite number, lies outside its plausible range or has the wrong slope stops the trim with no code. The trim bench (benches/trim_bench.py) runs this search on the simulated macro. The cell bench then runs the whole test triangle, I2 from 0 to 10 uA and back with a 2 ms period (1 ms a slope), slowly enough that its figure is the cell's static accuracy.
 
+## Model
+
+model/ holds the filter's two state equations with every law and response taken from block runs on the netlist under test at the corner (model/blocks.py): the dacs' currents, each cell's one-way output on a grid of Ix, Io and Vc, the converter, mirror and replica laws, each block's AC response and the node admittances from the loop opened at v1 and v2, the servo's gain and offset, and the open loop's noise. It predicts the cutoff, peaking and DC levels, integrates the state equations in time for THD, and runs the production trim on itself. The model bench (benches/model_bench.py) builds it at each corner and compares it with the transistors on the cutoff at code 12 with mid-scale trim (row model_agreement). `make thd-sweep` and `make trim-yield` use it for the records too long for CI, written to doc/thd_sweep_table.rst and doc/trim_yield_table.rst. The datasheet is doc/datasheet.rst.
+
 ## Results
 
 Every row of the specification and the project's own rows, from the last full sign-off run. Where a row holds several figures at a corner (tuning codes 0, 12 and 63, supplies, or samples), the range is given. The table is generated from that run's values.csv by `python3 scripts/results_table.py`, and is not edited by hand. The drawn core passed its own configuration in the same run (`signoff run signoff/gm_core.toml`: DRC, LVS, extraction, row core_slope at the three corners and its planted fault, SIGNOFF PASS).
@@ -94,7 +98,7 @@ Only rows printed as met are met. The rows that miss, and the parts not built ye
 
 ## Tools
 
-The project needs ngspice (45 here), Python 3.11 with pytest, KLayout's Python module (the interpreter in `$PYTHON_EXE`, or the klayout package), the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository. `signoff run signoff/tomsqrtlowpass.toml` runs every bench at the three corners and the mismatch rows at typical, and holds each figure to the specification; `signoff run signoff/gm_core.toml` holds the drawn core to DRC, LVS and its own row. Its last line is the verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is in signoff/pending.
+The project needs ngspice (45 here), Python 3.11 with pytest, NumPy and matplotlib, KLayout's Python module (the interpreter in `$PYTHON_EXE`, or the klayout package), the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository. `signoff run signoff/tomsqrtlowpass.toml` runs every bench at the three corners and the mismatch rows at typical, and holds each figure to the specification; `signoff run signoff/gm_core.toml` holds the drawn core to DRC, LVS and its own row. Its last line is the verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is in signoff/pending.
 
 | command | what it does |
 |---|---|
@@ -104,6 +108,9 @@ The project needs ngspice (45 here), Python 3.11 with pytest, KLayout's Python m
 | `make blocks` | runs the block testbenches in benches/blocks/ at typical with scripts/blocksim |
 | `make headroom` | writes doc/headroom.rst from the end of a power-up transient of the schematic (fine 14 is the slow corner's trim code) |
 | `make crossings` | runs each block's testbench listed in scripts/crossings.py at the five crossings and writes doc/crossings_table.rst |
+| `make thd-sweep` | THD against amplitude on the model at codes 0, 12 and 63 at the three corners, with the transistor figure at 100 mVpp; writes build/thd-sweep/thd.json and doc/thd_sweep_table.rst |
+| `make trim-yield` | the production trim on 10,000 model samples; writes build/trim-yield/yield.json and doc/trim_yield_table.rst |
+| `make plots` | the datasheet's plots in doc/plots/ and its tables in doc/datasheet_tables.rst, from build/signoff/tomsqrtlowpass after a full run and from the THD sweep |
 | `bash .ci/run` | what CI runs: installs what is missing, then `make test` |
 
 ## Repository
@@ -112,9 +119,10 @@ The project needs ngspice (45 here), Python 3.11 with pytest, KLayout's Python m
 |---|---|
 | cells/ | one hand-written subcircuit a file; cells/tomsqrtlowpass.spice is the top |
 | layout/ | gm_core.py, the script that draws the core |
-| benches/ | sign-off decks, the command benches (offset, cell, trim) and benches/blocks/ for block testbenches |
+| benches/ | sign-off decks, the command benches (offset, cell, trim, model) and benches/blocks/ for block testbenches |
 | trim/ | the production trim |
+| model/ | the model and the block runs that it is built from |
 | signoff/ | the two sign-off configurations, the locked limits copy and the pending list |
 | tests/ | pytest, with its inputs and the planted faults (patches applied to a copy by signoff) in tests/cases/ |
-| doc/ | design review table, headroom table, crossings, design failure notes, the drawn core |
-| scripts/ | blocksim for block testbenches, headroom.py, crossings.py, and results_table.py for the table above |
+| doc/ | datasheet, design review table, headroom table, crossings, design failure notes, plots and the drawn core |
+| scripts/ | blocksim for block testbenches, headroom.py, crossings.py, thd_sweep.py and trim_yield.py (with records.py), plots.py and datasheet_tables.py, and results_table.py for the table above |
