@@ -1,0 +1,207 @@
+tomsqrtlowpass
+==============
+
+tomsqrtlowpass is a tunable second-order low-pass filter in the square-root domain, a SKY130 hard macro used as the anti-alias filter ahead of an ADC. Its cutoff is 1.0 MHz within 3% after a production trim at 27 C, and a 6-bit code tunes it over more than 5:1. It runs from one supply of 1.71 to 1.89 V over 0 to 70 C and draws under 200 uA. The filter follows "The second order low pass filter design with a novel higher precision square-root circuit" (S. Menekay, R. C. Tarcan, H. Kuntman), sections 2 and 3, with its stacked-MOS geometric-mean cell in nfet_01v8_lvt.
+
+Every figure below names where it comes from. Figures marked "extracted core" are transistor-level runs of the whole filter in which gm_core is its extracted layout (with capacitance) and the other blocks are schematics. Figures marked "model" come from the Python model in model/, whose parameters are block runs on the same netlist at the same corner.
+
+Operation
+---------
+
+Three square-law converters turn the input U and the state voltages V1 and V2 into currents Ix = beta (Vx - VT)^2. Each geometric-mean cell returns sqrt(Io Ix), and PMOS mirrors sum the cell outputs into the two integrating capacitors, so that
+
+* C1 dV1/dt = sqrt(Io IU) - sqrt(Io I2)
+* C2 dV2/dt = sqrt(Io I1) - (3/2) sqrt(Io I2)
+
+which is a biquad with f0 = sqrt(Io beta) / (2 pi C) and Q = 2/3. The cutoff therefore follows sqrt(Io), and Io is set by the tuning code and the fine trim. A slow offset loop (servo) compares V2 with the input and injects a correction into V1, so the DC output follows the input whatever the cells' mismatch. A PMOS source follower drives the ADC's 2 pF sampling capacitor.
+
+::
+
+   in --[sqlaw: M_U]--IU--[tmux]--> [gm_core A] --> [integ] --> C1 (v1) <--------+
+   v1 --[sqlaw: M_1]--I1--> [gm_core C] --> [integ] --> C2 (v2) --+--[buf]--> out |
+   v2 --[sqlaw: M_2]--I2--> [gm_core B] --(1x, sinks from v1)-----|---------------+
+                                        --(3:2, sinks from v2)----+
+   in, v2 --> [servo] --> correction into v1, held after power-up and test mode
+   iref --> [bias] --> [trimdac: Iu] --> [idac: Io = (tune + 2) Iu, Icm] --> cells, servo, vcm replica
+   vc4..vc0 --> [vcdac] --> Vc, the triode control device of every cell
+   tm --> [tmux]: cell A to ti1, ti2 and tio, servo held
+
+The three cells and their common-centroid mirrors are drawn as one core.
+
+.. image:: gm_core_layout.png
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+   * - in
+     - input
+     - signal around vcm, driven through the driver's source impedance (1 kOhm in every testbench)
+   * - out
+     - output
+     - buffered v2, about 0.41 V above it at typical, for a 2 pF load
+   * - vcm
+     - output
+     - input common mode for the driver, from a replica converter at Icm, which moves with the tuning code
+   * - iref
+     - input
+     - 1.0 uA drawn out of the pin
+   * - tune5..tune0
+     - input
+     - tuning code, Io = (tune + 2) Iu
+   * - fine3..fine0
+     - input
+     - fine trim, Iu = 70 nA (0.70 + 0.04 fine), mid scale 8
+   * - vc4..vc0
+     - input
+     - Vc string code, mid scale 16
+   * - tm
+     - input
+     - test mode
+   * - ti1, ti2
+     - input
+     - test currents I1 and I2 pushed into cell A in test mode
+   * - tio
+     - output
+     - cell A's output current in test mode, sunk from the tester, which holds the pin at 0.9 V
+
+The SPICE port order is vdd vss in out vcm iref tune5 .. tune0 fine3 .. fine0 vc4 .. vc0 tm ti1 ti2 tio. Codes are static CMOS levels.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - min
+     - typical
+     - max
+   * - supply vdd
+     - 1.71 V
+     - 1.80 V
+     - 1.89 V
+   * - temperature
+     - 0 C
+     - 27 C
+     - 70 C
+   * - iref
+     -
+     - 1.0 uA
+     -
+   * - load on out
+     -
+     - 2 pF
+     -
+   * - input swing at code 12 for -35 dBc
+     -
+     - 100 mVpp
+     -
+
+Electrical characteristics
+--------------------------
+
+The table gives each row of the specification over the three sign-off corners tt_027C_1v80, ss_000C_1v71 and ff_070C_1v89. Rows with several figures at one corner (tuning codes 0, 12 and 63, supplies or samples) count every figure in min and max.
+
+.. include:: datasheet_tables.rst
+   :end-before: .. _trim-figures:
+
+.. image:: plots/ac_response.png
+
+.. image:: plots/step_response.png
+
+Production trim
+---------------
+
+The trim is the Python routine ``trim.run_trim``, given a function measure(kind, vc, fine) that returns the signed cell error in amperes (kind "cell_error") or the cutoff at tuning code 12 in hertz (kind "cutoff"). It runs at 27 C and 1.80 V.
+
+1. Assert tm and push I1 = 1 uA into ti1 and I2 = 10 uA into ti2, with tio held at 0.9 V. The signed cell error is I(tio) - sqrt(I1 I2).
+2. Bisect the Vc code over 0 to 31 for the sign change of the cell error, then take the neighbour with the smaller error. The error falls as Vc rises.
+3. Release tm, hold that Vc code, and set the tuning code to 12.
+4. Bisect the fine code over 0 to 15 for a 1.0 MHz cutoff, then take the neighbour with the smaller distance to 1.0 MHz.
+5. Program both codes.
+
+Ties go to the lower code. A reading that is not a finite number, lies outside its plausible range (3 uA of cell error, 0.2 to 5 MHz of cutoff) or has the wrong slope stops the trim with an error, and no code is returned. When a search ends at a range end, the result says so.
+
+The table gives the cutoff at code 12 before trim (mid scale, at the corner), the codes that the trim picks on each process at 27 C, the trimmed cutoff at 27 C at the corner's supply and both supply ends, its drift with the trim held, and the cell error before and after the Vc search (extracted core, except where marked model).
+
+.. include:: datasheet_tables.rst
+   :start-after: .. _trim-figures:
+
+The cell error over the test triangle (I1 = 1 uA, I2 from 0 to 10 uA and back with a 2 ms period) after the Vc search at each corner is shown below (extracted core). Its largest values lie near I2 = 0.02 uA, where the cell's law reads zero.
+
+.. image:: plots/cell_error.png
+
+The trim yield on the model over 10,000 samples, with process drawn between the corners and mismatch from sampled block runs, is given in :ref:`trim-yield`.
+
+Tuning
+------
+
+Io = (tune + 2) Iu, so the cutoff follows sqrt(tune + 2) in strong inversion. At code 0 the cells run in weak inversion and the cutoff falls faster, which widens the tuning ratio. The input common mode vcm comes from a replica converter at Icm = (tune + 1.5) Iu / 2, held at 20 Iu from code 38 up, so the converters' DC current follows the code. The input's linear range therefore shrinks at low codes (see the THD sweep below).
+
+.. image:: plots/cutoff_code.png
+
+Distortion against amplitude
+----------------------------
+
+THD at 100 kHz from the model's state equations integrated in time (harmonics 2 to 5, two whole periods after four of settling), at mid-scale trim, with the transistor figure at 100 mVpp and code 12 from the thd bench. Made by ``make thd-sweep``.
+
+.. include:: thd_sweep_table.rst
+
+.. image:: plots/thd_amplitude.png
+
+Note that the model's laws are tables read by linear interpolation, which leaves a distortion floor near -45 to -50 dBc at the smallest amplitudes. At code 0 the converters' DC current is 0.054 uA and 100 mVpp drives them well into cut-off, so code 0 needs a smaller input.
+
+.. _trim-yield:
+
+Trim yield
+----------
+
+Made by ``make trim-yield``. The model is built at tt, ss and ff at 0, 27 and 70 C and 1.80 V, and at tt at 1.71 and 1.89 V, through the same block runs as the model bench, plus 24 block runs with the kit's mismatch at tt_027C_1v80 (seeds 1 to 24). Each sample draws one process variable, with ss and ff at -3 and +3 sigma and the model's tables linear in between, and a mismatch deviation with the covariance of the 24 runs. The production trim then runs on the sample at 27 C and 1.80 V. The supply ends take typical process's shift. The cell error is read at 27 C.
+
+.. include:: trim_yield_table.rst
+
+Start-up and test mode
+----------------------
+
+After the supply ramp the filter settles from its own operating point within the start-up row's time. The servo is held at zero correction until a delay of about 28 us after the ramp, and about 35 us after tm falls, has passed, and then removes the part's offset with a time constant near 60 us at code 12. With tm asserted, cell A leaves the filter and connects to ti1, ti2 and tio, and the servo is held.
+
+Model
+-----
+
+model/ is the filter's two state equations with every law and response taken from block runs on the netlist under test at the corner: the dacs' currents, each cell's one-way output on a grid of Ix, Io and Vc, the converters' laws (beta and VT), the integ mirrors, the replica that sets vcm, each block's AC response, the node admittances with the MIM series resistor, the couplings that no path carries, the servo's gain and offset, and the open loop's noise. It predicts the cutoff, peaking and DC levels, integrates the state equations for THD, and runs the production trim on itself. The model bench (benches/model_bench.py) prints it against the transistors at code 12 with mid-scale trim, which is row model_agreement.
+
+Unmet limits
+------------
+
+These rows miss at the last sign-off run and stand in the pending list with their best figures. Each has a design note in doc/ with the three attempts made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - best figure
+     - cause
+   * - fc_trimmed
+     - 1.162 to 1.185 MHz at ff_070C_1v89, met at tt and ss
+     - the fine range ends at code 0 on the fast process (doc/failure_trim_window_ff.rst)
+   * - cell_error, cell_error_held
+     - 0.137, 0.257 and 0.102 uA at tt, ss and ff
+     - the cell's law reads zero near I2 = 0.02 uA (doc/failure_cell_law_low_end.rst)
+   * - servo_lift
+     - +3.1 to -1.2% at tt over codes 0, 12 and 63
+     - the filter's own DC gain error, which the servo removes at DC only (doc/failure_servo_lift.rst)
+   * - step0_overshoot, step0_swing
+     - 18 and 27 of 30 mismatch samples outside the row at code 0
+     - a clamped cell at the step's -50 mV end (doc/failure_code0_mismatch_clamp.rst)
+   * - thd_stretch, noise (stretch)
+     - -36.5 dBc at ss, 900 to 1170 uVrms
+     - stretch rows, not met
