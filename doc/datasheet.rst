@@ -149,6 +149,8 @@ Io = (tune + 2) Iu, so the cutoff follows sqrt(tune + 2) in strong inversion. At
 
 .. image:: plots/cutoff_code.png
 
+The model's curve is built from the open-loop run at code 12 alone, with each block's response scaled in frequency by sqrt(Io) and the couplings held at their code 12 values. It agrees with the transistors at code 12 (model_agreement) but reads low at code 0 (0.30 against 0.42 MHz at tt_027C_1v80, 0.27 against 0.36 MHz at ss_000C_1v71) and within 7% at code 63, because the cells' lags do not scale as sqrt(Io) in weak inversion. The THD sweep runs the open loop at codes 0 and 63 as well, and there the model reads 0.421 MHz at code 0 at tt.
+
 Distortion against amplitude
 ----------------------------
 
@@ -177,7 +179,7 @@ After the supply ramp the filter settles from its own operating point within the
 Model
 -----
 
-model/ is the filter's two state equations with every law and response taken from block runs on the netlist under test at the corner: the dacs' currents, each cell's one-way output on a grid of Ix, Io and Vc, the converters' laws (beta and VT), the integ mirrors, the replica that sets vcm, each block's AC response, the node admittances with the MIM series resistor, the couplings that no path carries, the servo's gain and offset, and the open loop's noise. It predicts the cutoff, peaking and DC levels, integrates the state equations for THD, and runs the production trim on itself. The model bench (benches/model_bench.py) prints it against the transistors at code 12 with mid-scale trim, which is row model_agreement.
+model/ is the filter's two state equations with every law and response taken from block runs on the netlist under test at the corner: the dacs' currents, each cell's one-way output on a grid of Ix, Io and Vc, the converters' laws (beta and VT), the integ mirrors, the replica that sets vcm, each block's AC response, the node admittances with the MIM series resistor, the couplings that no path carries, the servo's gain and offset, and the open loop's noise. It predicts the cutoff, peaking and DC levels, integrates the state equations for THD, and runs the production trim on itself. The model bench (benches/model_bench.py) prints it against the transistors at code 12 with mid-scale trim, which is row model_agreement. In the same run it read the cutoff at 1.0343, 0.8946 and 1.1763 MHz at tt, ss and ff, THD at 100 mVpp of -37.6, -35.9 and -39.2 dBc (transistors -38.5, -36.5 and -40.3 dBc), and an output noise estimate of 1024, 927 and 1212 uVrms.
 
 Unmet limits
 ------------

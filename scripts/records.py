@@ -70,4 +70,5 @@ def header_at(source, target, process=None, temp=None, vdd=None, seed=None):
 
 def write_json(path, data):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(json.dumps(data, indent=1))
+    # numpy integers and floats are written as plain numbers
+    Path(path).write_text(json.dumps(data, indent=1, default=float))

@@ -79,7 +79,7 @@ Every row of the specification and the project's own rows, from the last full si
 | offset | min -15, max 15 | mV | -10.02 to 8.356 | not required | not required | met |
 | startup_level | min -50, max 50 | mV | -6.167 to 6.111 | -8.655 to 5.586 | -6.814 to 7.67 | met |
 | supply_current | max 400 | uA | 177.7 | not required | not required | met |
-| model_agreement | min -3, max 3 | % | no figure | no figure | no figure | no figure |
+| model_agreement | min -3, max 3 | % | 0.008811 | -0.2062 | -1.03 | met |
 | thd_stretch | max -40 | dBc | -38.46 | -36.46 | -40.27 | stretch, missed |
 | noise | max 300 | uVrms | 990.6 | 899.3 | 1167 | stretch, missed |
 | step_swing | min 90, max 110 | mV | 95.47 to 98.18 | 95.21 to 97.88 | 95.17 to 97.91 | met |
@@ -92,9 +92,9 @@ Every row of the specification and the project's own rows, from the last full si
 | step0_swing | min 90, max 110 | mV | -4.533 to 985.7 | not required | not required | missed |
 | servo_lift | min -0.5, max 0.5 | % | -1.241 to 3.112 | -1.483 to 2.279 | -1.395 to 3.661 | missed |
 
-Figures from the full sign-off run signoff run signoff/tomsqrtlowpass.toml of 2026-12-23, 08:12 UTC (clean clone, 10 min 1 s for both configurations on 8 cores, verdict SIGNOFF OPEN), every figure on the extracted core: gm_core alone, extracted from its layout with its capacitance (configured in values.csv); gm_core extracted from its layout with its capacitance, the other blocks from their schematics (schematic in values.csv).
+Figures from the full sign-off run signoff run signoff/tomsqrtlowpass.toml of 2026-12-23, 12:43 UTC (clean clone of commit cfffa1b, 19 min 5 s for both configurations on 8 cores while make trim-yield ran beside it, verdict SIGNOFF OPEN), every figure on the extracted core: gm_core alone, extracted from its layout with its capacitance (configured in values.csv); gm_core extracted from its layout with its capacitance, the other blocks from their schematics (schematic in values.csv).
 
-Only rows printed as met are met. The rows that miss, and the parts not built yet (the model and its bench, the datasheet, the THD sweep and the trim yield), stand in signoff/pending, which CI prints, each with its best figure and the note in doc/ that records its attempts. Both planted faults were caught in the run: the servo input filter bypassed (row stopband, 16.9 to 18.1 dB) and a gate drawn on the wrong net in the core (LVS). Design failures met so far are described in doc/, the review table is doc/design_review.rst, the headroom table doc/headroom.rst and the crossings doc/crossings.rst.
+Only rows printed as met are met. The rows that miss stand in signoff/pending, which CI prints, each with its best figure and the note in doc/ that records its attempts, together with the open design items of the review. The three planted faults were caught in the run: the servo input filter bypassed (row stopband), the integ copy of cell C drawn twice its size (row fc_typical, 2.17 MHz; in a hand run of the model bench on the patched copy at tt the model's cutoff moved from 1.034 to 2.155 MHz, its static Q from 0.60 to 0.89 and V1's DC level from 661 to 543 mV, still within 0.6% of the transistors) and a gate drawn on the wrong net in the core (LVS). Design failures met so far are described in doc/, the review table is doc/design_review.rst, the headroom table doc/headroom.rst and the crossings doc/crossings.rst.
 
 ## Tools
 
