@@ -171,6 +171,8 @@ Made by ``make trim-yield``. The model is built at tt, ss and ff at 0, 27 and 70
 
 .. include:: trim_yield_table.rst
 
+The offset share is not a prediction. The model's offset spread (worst sample 137 mV) is far wider than that of the offset bench's 30 transistor samples (-10.0 to +8.4 mV), which points at how the model combines the mismatch of blocks that were drawn in separate runs, and it was not traced further. The cell error share follows from the cell row, which misses at 27 C on the nominal part already.
+
 Start-up and test mode
 ----------------------
 
