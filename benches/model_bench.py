@@ -21,8 +21,9 @@ f0, q = model.natural(point)
 c1, c2 = model.capacitance(model.path_for(12, ac=True))
 path = model.path_for(12, ac=True)
 
+fc_model = model.cutoff(point)
 print("* model at code 12, mid-scale trim")
-print(f"fc_model_mhz = {model.cutoff(point) / 1e6:.6g}")
+print(f"fc_model_mhz = {fc_model / 1e6:.6g}")
 print(f"peaking_db = {model.peaking_db(point):.6g}")
 print(f"f0_static_mhz = {f0 / 1e6:.6g}")
 print(f"q_static = {q:.6g}")
@@ -59,7 +60,7 @@ except TrimError as error:
 fc = spicerun.cutoff("transistor_fc12", 12, 8, 16)
 print("* transistors at code 12, mid-scale trim")
 print(f"fc_transistor_mhz = {fc / 1e6:.6g}")
-print(f"fc_err_pct = {(model.cutoff(point) / fc - 1) * 100:.6g}")
+print(f"fc_err_pct = {(fc_model / fc - 1) * 100:.6g}")
 
 # cutoff against the code for the datasheet, model and transistors
 curve = {"codes": list(range(64)), "fc_mhz": [model.cutoff(model.point(code, 8, 16)) / 1e6 for code in range(64)],

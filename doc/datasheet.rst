@@ -1,7 +1,7 @@
 tomsqrtlowpass
 ==============
 
-tomsqrtlowpass is a tunable second-order low-pass filter in the square-root domain, a SKY130 hard macro used as the anti-alias filter ahead of an ADC. Its cutoff is 1.0 MHz within 3% after a production trim at 27 C, and a 6-bit code tunes it over more than 5:1. It runs from one supply of 1.71 to 1.89 V over 0 to 70 C and draws under 200 uA. The filter follows "The second order low pass filter design with a novel higher precision square-root circuit" (S. Menekay, R. C. Tarcan, H. Kuntman), sections 2 and 3, with its stacked-MOS geometric-mean cell in nfet_01v8_lvt.
+tomsqrtlowpass is a tunable second-order low-pass filter in the square-root domain, a SKY130 hard macro used as the anti-alias filter ahead of an ADC. Its cutoff is 1.0 MHz within 3% after a production trim at 27 C, and a 6-bit code tunes it over more than 5:1. It runs from one supply of 1.71 to 1.89 V over 0 to 70 C and draws 177.7 uA at typical with the top code (CI run of commit cfffa1b, extracted core). The filter follows "The second order low pass filter design with a novel higher precision square-root circuit" (S. Menekay, R. C. Tarcan, H. Kuntman), sections 2 and 3, with its stacked-MOS geometric-mean cell in nfet_01v8_lvt.
 
 Every figure below names where it comes from. Figures marked "extracted core" are transistor-level runs of the whole filter in which gm_core is its extracted layout (with capacitance) and the other blocks are schematics. Figures marked "model" come from the Python model in model/, whose parameters are block runs on the same netlist at the same corner.
 
@@ -47,7 +47,7 @@ Pins
      - signal around vcm, driven through the driver's source impedance (1 kOhm in every testbench)
    * - out
      - output
-     - buffered v2, about 0.41 V above it at typical, for a 2 pF load
+     - buffered v2, about 0.41 V above it at typical (buf_tran block bench, schematic), for a 2 pF load
    * - vcm
      - output
      - input common mode for the driver, from a replica converter at Icm, which moves with the tuning code
@@ -149,12 +149,12 @@ Io = (tune + 2) Iu, so the cutoff follows sqrt(tune + 2) in strong inversion. At
 
 .. image:: plots/cutoff_code.png
 
-The model's curve is built from the open-loop run at code 12 alone, with each block's response scaled in frequency by sqrt(Io) and the couplings held at their code 12 values. It agrees with the transistors at code 12 (model_agreement) but reads low at code 0 (0.30 against 0.42 MHz at tt_027C_1v80, 0.27 against 0.36 MHz at ss_000C_1v71) and within 7% at code 63, because the cells' lags do not scale as sqrt(Io) in weak inversion. The THD sweep runs the open loop at codes 0 and 63 as well, and there the model reads 0.421 MHz at code 0 at tt.
+The model's curve is built from the open-loop run at code 12 alone, with each block's response scaled in frequency by sqrt(Io) and the couplings held at their code 12 values. It agrees with the transistors at code 12 (model_agreement) but reads low at code 0 (0.30 against 0.42 MHz at tt_027C_1v80, 0.27 against 0.36 MHz at ss_000C_1v71, model bench in the CI run of cfffa1b, transistors with the extracted core) and within 7% at code 63, because the cells' lags do not scale as sqrt(Io) in weak inversion. The THD sweep runs the open loop at codes 0 and 63 as well, and there the model reads 0.421 MHz at code 0 at tt.
 
 Distortion against amplitude
 ----------------------------
 
-THD at 100 kHz from the model's state equations integrated in time (harmonics 2 to 5, two whole periods after four of settling), at mid-scale trim, with the transistor figure at 100 mVpp and code 12 from the thd bench. Made by ``make thd-sweep``.
+THD at 100 kHz from the model's state equations integrated in time (harmonics 2 to 5, two whole periods after four of settling), at mid-scale trim, with the transistor figure at 100 mVpp and code 12 from the thd bench (extracted core). Made by ``make thd-sweep`` at 12:23 UTC on 2026-12-23, on the working tree that became commit e05fd1d, before the servo's gain was taken from one copy in two runs (without mismatch both ways give the same gain).
 
 .. include:: thd_sweep_table.rst
 
@@ -167,7 +167,7 @@ Note that the model's laws are tables read by linear interpolation, which leaves
 Trim yield
 ----------
 
-Made by ``make trim-yield``. The model is built at tt, ss and ff at 0, 27 and 70 C and 1.80 V, and at tt at 1.71 and 1.89 V, through the same block runs as the model bench, plus 24 block runs with the kit's mismatch at tt_027C_1v80 (seeds 1 to 24). Each sample draws one process variable, with ss and ff at -3 and +3 sigma and the model's tables linear in between, and a mismatch deviation with the covariance of the 24 runs. The production trim then runs on the sample at 27 C and 1.80 V. The supply ends take typical process's shift. The cell error is read at 27 C.
+Made by ``make trim-yield`` (run that ended at 14:25 UTC on 2026-12-23, model with parameters from block runs on the extracted core). The model is built at tt, ss and ff at 0, 27 and 70 C and 1.80 V, and at tt at 1.71 and 1.89 V, through the same block runs as the model bench, plus 24 block runs with the kit's mismatch at tt_027C_1v80 (seeds 1 to 24). Each sample draws one process variable, with ss and ff at -3 and +3 sigma and the model's tables linear in between, and a mismatch deviation with the covariance of the 24 runs. The production trim then runs on the sample at 27 C and 1.80 V. The supply ends take typical process's shift. The cell error is read at 27 C.
 
 .. include:: trim_yield_table.rst
 
@@ -176,17 +176,17 @@ The offset share is not a prediction. The model's offset spread (worst sample 13
 Start-up and test mode
 ----------------------
 
-After the supply ramp the filter settles from its own operating point within the start-up row's time. The servo is held at zero correction until a delay of about 28 us after the ramp, and about 35 us after tm falls, has passed, and then removes the part's offset with a time constant near 60 us at code 12. With tm asserted, cell A leaves the filter and connects to ti1, ti2 and tio, and the servo is held.
+After the supply ramp the filter settles from its own operating point within the start-up row's time. The servo is held at zero correction until a delay of about 28 us after the ramp, and about 35 us after tm falls, has passed (servo_hold block bench, schematic), and then removes the part's offset with a time constant near 60 us at code 12 (servo_loop block bench, schematic). With tm asserted, cell A leaves the filter and connects to ti1, ti2 and tio, and the servo is held.
 
 Model
 -----
 
-model/ is the filter's two state equations with every law and response taken from block runs on the netlist under test at the corner: the dacs' currents, each cell's one-way output on a grid of Ix, Io and Vc, the converters' laws (beta and VT), the integ mirrors, the replica that sets vcm, each block's AC response, the node admittances with the MIM series resistor, the couplings that no path carries, the servo's gain and offset, and the open loop's noise. It predicts the cutoff, peaking and DC levels, integrates the state equations for THD, and runs the production trim on itself. The model bench (benches/model_bench.py) prints it against the transistors at code 12 with mid-scale trim, which is row model_agreement. In the same run it read the cutoff at 1.0343, 0.8946 and 1.1763 MHz at tt, ss and ff, THD at 100 mVpp of -37.6, -35.9 and -39.2 dBc (transistors -38.5, -36.5 and -40.3 dBc), and an output noise estimate of 1024, 927 and 1212 uVrms.
+model/ is the filter's two state equations with every law and response taken from block runs on the netlist under test at the corner: the dacs' currents, each cell's one-way output on a grid of Ix, Io and Vc, the converters' laws (beta and VT), the integ mirrors, the replica that sets vcm, each block's AC response, the node admittances with the MIM series resistor, the couplings that no path carries, the servo's gain and offset, and the open loop's noise. It predicts the cutoff, peaking and DC levels, integrates the state equations for THD, and runs the production trim on itself. The model bench (benches/model_bench.py) prints it against the transistors at code 12 with mid-scale trim, which is row model_agreement. In the clean-clone CI run of commit cfffa1b the model bench read the model's cutoff at 1.0343, 0.8946 and 1.1763 MHz at tt, ss and ff, THD at 100 mVpp of -37.6, -35.9 and -39.2 dBc (transistors -38.5, -36.5 and -40.3 dBc), and an output noise estimate of 1024, 927 and 1212 uVrms.
 
 Unmet limits
 ------------
 
-These rows miss at the last sign-off run and stand in the pending list with their best figures. Each has a design note in doc/ with the three attempts made.
+These rows miss in the clean-clone CI run of commit cfffa1b (extracted core) and stand in the pending list with their best figures. Each has a design note in doc/ with the three attempts made.
 
 .. list-table::
    :header-rows: 1

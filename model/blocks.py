@@ -1,4 +1,3 @@
-import os
 from pathlib import Path
 
 import numpy as np
@@ -407,10 +406,6 @@ def run_servo(run, v1, v2, iz, tag="model_servo"):
         found = run(f"{tag}_{side}", body)
         slopes[side] = (found["late"][-1] - found["early"][-1]) / (SERVO_WINDOW[1] - SERVO_WINDOW[0])
     return {**slopes, "step": SERVO_STEP}
-
-
-def folder():
-    return Path(os.environ["SIGNOFF_DIR"])
 
 
 # replica: vcm against icm, the converter diode on its own

@@ -15,6 +15,8 @@ NOISE_BAND = (1e3, 2e6)
 
 def dac_current(dacs, key, tune, fine):
     """io, icm or iz at any code: linear in the tuning code between the runs, scaled by Iu(fine)."""
+    if not 0 <= fine <= 15 or not 0 <= tune <= 63:
+        raise ValueError(f"code {tune} or fine code {fine} is out of range")
     settings = [tuple(item) for item in dacs["settings"]]
     values = dict(zip(settings, dacs[key]))
     io = dict(zip(settings, dacs["io"]))
@@ -105,32 +107,16 @@ class Model:
 
     # dacs
     def _dacs(self, dacs):
-        settings = [tuple(item) for item in dacs["settings"]]
-        io = dict(zip(settings, dacs["io"]))
-        icm = dict(zip(settings, dacs["icm"]))
-        base = io[(12, 0)] / 14
-        self.fine_weights = {bit: io[(12, bit)] / 14 - base for bit in FINE_BITS}
-        self.iu_base = base
-        tunes = sorted(tune for tune, fine in settings if fine == 8)
-        self.tunes = np.array(tunes, dtype=float)
-        self.io_mid = np.array([io[(tune, 8)] for tune in tunes])
-        self.icm_mid = np.array([icm[(tune, 8)] for tune in tunes])
+        self.dacs = dacs
         self.vc_taps = list(dacs["vc"])
         if len(self.vc_taps) != 32:
             raise ValueError("the vc string needs 32 taps")
-        measured = io[(12, 15)] / 14
-        self.fine_law_error = measured / self.iu(15) - 1
-
-    def iu(self, fine):
-        if not 0 <= fine <= 15:
-            raise ValueError(f"fine code {fine} is outside 0 to 15")
-        return self.iu_base + sum(weight for bit, weight in self.fine_weights.items() if fine & bit)
 
     def io(self, tune, fine):
-        return float(np.interp(tune, self.tunes, self.io_mid)) * self.iu(fine) / self.iu(8)
+        return dac_current(self.dacs, "io", tune, fine)
 
     def icm(self, tune, fine):
-        return float(np.interp(tune, self.tunes, self.icm_mid)) * self.iu(fine) / self.iu(8)
+        return dac_current(self.dacs, "icm", tune, fine)
 
     def vc(self, vcode):
         if not 0 <= vcode <= 31:

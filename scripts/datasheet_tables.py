@@ -1,28 +1,23 @@
 #!/usr/bin/env python3
 """Write the datasheet's electrical table and trim table from a sign-off run folder."""
-import csv
 import sys
-from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "scripts")]
 
-import spicerun  # noqa: E402
-from results_table import CORNERS, limit, rows  # noqa: E402
+import records  # noqa: E402
+from results_table import CORNERS, limit, read_values, rows  # noqa: E402
 
 SOURCE = {"noise": "estimate from .noise, extracted core", "noise_stretch": "estimate from .noise, extracted core",
           "model_agreement": "model against transistors, extracted core", "core_slope": "extracted core alone"}
 
 
 def printed(run, bench, corner, log, name):
-    path = run / "spec" / bench / corner / log
-    if not path.exists():
-        raise SystemExit(f"{path} is missing")
-    found = spicerun.values(path.read_text())
-    if name not in found:
-        raise SystemExit(f"{path} printed no {name}")
-    return found[name]
+    folder = run / "spec" / bench / corner
+    if not (folder / log).exists():
+        raise SystemExit(f"{folder / log} is missing")
+    return records.printed(folder, log, name)
 
 
 def shown(values, digits=4):
@@ -30,10 +25,7 @@ def shown(values, digits=4):
 
 
 def electrical(run):
-    figures = defaultdict(list)
-    with open(run / "spec" / "values.csv") as handle:
-        for record in csv.DictReader(handle):
-            figures[record["row"], record["where"].split("/")[0].split(",")[0].split()[0]].append(float(record["value"]))
+    figures, _ = read_values(run / "spec" / "values.csv")
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - row", "     - min", "     - typical (tt_027C_1v80)",
              "     - max", "     - limit", "     - unit", "     - from"]
     for row in rows(ROOT / "signoff" / "tomsqrtlowpass.toml"):

@@ -36,7 +36,8 @@ def shown(values):
     return f"{min(values):.4g} to {max(values):.4g}"
 
 
-def main(config, values_csv, run_name):
+def read_values(values_csv):
+    """{(row, corner): [figures]} and the netlist kinds of a run's values.csv."""
     figures = defaultdict(list)
     netlists = set()
     with open(values_csv) as handle:
@@ -46,6 +47,11 @@ def main(config, values_csv, run_name):
             except ValueError:
                 raise SystemExit(f"{values_csv}: unreadable value {record['value']!r} in row {record['row']}")
             netlists.add(record["netlist"])
+    return figures, netlists
+
+
+def main(config, values_csv, run_name):
+    figures, netlists = read_values(values_csv)
     print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Status |")
     print("|---|---|---|" + "---|" * len(CORNERS) + "---|")
     for row in rows(Path(config)):

@@ -104,11 +104,14 @@ def main():
     worst = {"fc_trimmed": 0.0, "fc_drift": 0.0, "cell_error": 0.0, "offset": 0.0}
     chosen = {}
 
-    def at(p, temp, vdd=1.80):
+    def at(p, temp):
         side = "ss" if p < 0 else "ff"
         weight = min(abs(p) / 3, 1.5)
-        return (1 - weight) * corners[("tt", temp, vdd)] + weight * corners[(side, temp, vdd)] \
-            if vdd == 1.80 else corners[("tt", temp, vdd)] - corners[("tt", 27, 1.80)]
+        return (1 - weight) * corners[("tt", temp, 1.80)] + weight * corners[(side, temp, 1.80)]
+
+    # the supply ends as cutoff ratios to 1.80 V on typical process, and the mismatch-free output level
+    supply = {vdd: unpack(corners[("tt", 27, vdd)] - corners[("tt", 27, 1.80)])[0] for vdd in (1.71, 1.89)}
+    nominal_level = unpack(at(0.0, 27))[3]
 
     for _ in range(SAMPLES):
         p = generator.standard_normal()
@@ -129,13 +132,10 @@ def main():
 
         # trimmed cutoff at the three supplies, the supply ends from typical process
         cutoffs = [fc_at(fc27, result.fine, result.vc)]
-        for vdd in (1.71, 1.89):
-            shift = at(p, 27, vdd)[:len(FINE_CODES) * len(VC_CODES)].reshape(len(FINE_CODES), len(VC_CODES))
-            cutoffs.append(fc_at(fc27, result.fine, result.vc) * math.exp(float(np.interp(result.vc, VC_CODES,
-                                                                                             shift[result.fine]))))
+        cutoffs += [cutoffs[0] * fc_at(ratio, result.fine, result.vc) for ratio in supply.values()]
         drifts = [(fc_at(room[temp][0], result.fine, result.vc) / cutoffs[0] - 1) * 100 for temp in (0, 70)]
         cell = float(np.max(np.abs(triangle[result.vc])))
-        offset = (level - unpack(at(0.0, 27))[3]) / gain
+        offset = (level - nominal_level) / gain
         checks = {"fc_trimmed": all(FC_LOW <= value <= FC_HIGH for value in cutoffs),
                   "fc_drift": all(abs(value) <= DRIFT for value in drifts),
                   "cell_error": cell <= CELL_ERROR, "offset": abs(offset) <= OFFSET}
