@@ -3,11 +3,11 @@ CORNER := tt_027C_1v80
 BENCHES := ac tune thd step startup change idd noise codes slope step0 lift offset cell trim model
 PYTHON ?= python3
 
-.PHONY: sim test signoff blocks headroom crossings thd-sweep trim-yield plots layout clean
+.PHONY: sim test signoff blocks headroom crossings spread thd-sweep trim-yield plots layout clean
 
+# every bench runs even when one misses a row; the exit status then names the missed rows
 sim: layout
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
-	@cat build/signoff/tomsqrtlowpass.sim.*/spec/table.md 2>/dev/null || true
+	$(PYTHON) scripts/sim_all.py $(CONFIG) $(CORNER) $(BENCHES)
 
 test: layout
 	$(PYTHON) -m pytest -q tests
@@ -29,6 +29,11 @@ layout:
 	$${PYTHON_EXE:-python3} -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); view.load_layout(sys.argv[1], True); \
 		view.load_layer_props(sys.argv[2]); view.max_hier(); view.zoom_fit(); view.save_image(sys.argv[3], 1200, 500)' \
 		build/layout/gm_core.gds $$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/gm_core_layout.png
+
+# cutoff ratio of the ff and ss processes at 27 C by term; LABEL names the column
+LABEL ?= $(shell git rev-parse --short HEAD)
+spread: layout
+	$(PYTHON) scripts/spread.py "$(LABEL)"
 
 thd-sweep: layout
 	$(PYTHON) scripts/thd_sweep.py
