@@ -101,6 +101,18 @@ xf vdd out vcm sig ti1 ti2 tio filter_copy tune=12 fine={fine} vcode={vcode} tm=
 """
 
 
+def thd(name, fine, vcode):
+    """THD of benches/thd.sp, the thd row's own deck, at the given trim codes and the corner's conditions."""
+    deck = (ROOT / "benches/thd.sp").read_text().splitlines()[1:]
+    body = [line for line in deck if not line.lower().startswith((".include", ".end"))]
+    copy = [n for n, line in enumerate(body) if line.startswith("xf ")]
+    if len(copy) != 1:
+        raise SimulationError("benches/thd.sp: expected one filter copy xf")
+    body[copy[0]] += f" fine={fine} vcode={vcode}"
+    found = run(name, "\n".join(body))
+    return one(found, "thd_dbc", name)
+
+
 def cell_error(name, vcode, fine=8, i2=10e-6, temp=None, vdd=None):
     """Signed cell error in test mode at one point: I(tio) - sqrt(I1 I2), I1 = 1 uA."""
     # the cell sinks its output from tio, so the current enters at the tester's plus terminal

@@ -48,3 +48,7 @@ for temp in (0, 70):
     print(f"drift_pct = {(held(f'fc12_{temp}', 12, temp) / reference - 1) * 100:.6g}")
 print(f"fc0_cold_mhz = {held('fc0_0', 0, 0):.6g}")
 print(f"fc63_hot_mhz = {held('fc63_70', 63, 70):.6g}")
+
+# the thd row's conditions at the production codes
+print("* thd at the trimmed codes, the corner's supply and temperature")
+print(f"thd_dbc = {spicerun.thd('thd_trimmed', result.fine, result.vc):.6g}")
