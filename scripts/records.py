@@ -14,11 +14,14 @@ CONFIG = "signoff/tomsqrtlowpass.toml"
 CORNERS = ["tt_027C_1v80", "ss_000C_1v71", "ff_070C_1v89"]
 
 
-def sign_off_sim(bench, corner, out):
-    """One bench at one corner through signoff; returns the bench's own run folder."""
+def sign_off_sim(bench, corner, out, netlist_only=False):
+    """One bench at one corner through signoff; returns the bench's own run folder.
+
+    With netlist_only, a bench that ran but missed a row still serves, for its header and netlist."""
     done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)], cwd=ROOT,
                           capture_output=True, text=True)
-    if done.returncode:
+    ran = netlist_only and re.search(rf"^{bench} {corner}: ", done.stdout, re.M)
+    if done.returncode and not ran:
         raise RuntimeError(f"signoff sim {bench} at {corner} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     folder = Path(out) / "spec" / bench / corner
     if not folder.is_dir():
