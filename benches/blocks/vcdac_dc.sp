@@ -26,12 +26,16 @@ cload vc 0 0.3p
 setplot const
 let vdd_nominal = 0
 let string_current_ua = 0
+let diode_current_ua = 0
+let vc_reference = 0
 let supply_current_ua = 0
 let tap = vector(32)
 let supply_vc = vector(6)
 op
 let const.vdd_nominal = v(vdd)
 let const.string_current_ua = 1e6*@m.xdut.xmi.msky130_fd_pr__pfet_01v8_lvt[id]
+let const.diode_current_ua = 1e6*@m.xdut.xmd.msky130_fd_pr__nfet_01v8_lvt[id]
+let const.vc_reference = v(xdut.t25)
 let const.supply_current_ua = 1e6*(-i(vvdd) - 1e-6)
 destroy all
 
@@ -54,20 +58,22 @@ while code < 32
   let code = code + 1
 end
 
-let vc_code0 = tap[0]
-let vc_code16 = tap[16]
-let vc_code31 = tap[31]
-let vc_range = vc_code31 - vc_code0
-let lsb_mv = 1e3*vc_range/31
+* every tap and the steps
+let code = 0
+while code < 32
+  let value = tap[code]
+  echo "vc_code$&code = $&value"
+  let code = code + 1
+end
 let step = tap[1,31] - tap[0,30]
+let fine_step_min_mv = 1e3*minimum(step[0,22])
+let fine_step_max_mv = 1e3*maximum(step[0,22])
 let step_min_mv = 1e3*minimum(step)
 let step_max_mv = 1e3*maximum(step)
-let step_error_max_lsb = maximum(abs(1e3*step/lsb_mv - 1))
-let line = vc_code0 + vc_range*vector(32)/31
-let inl_max_lsb = maximum(abs(1e3*(tap - line)/lsb_mv))
-let top_headroom = vdd_nominal - vc_code31
-print vc_code0 vc_code16 vc_code31 vc_range lsb_mv step_min_mv step_max_mv
-print step_error_max_lsb inl_max_lsb top_headroom string_current_ua supply_current_ua
+let vc_range = tap[31] - tap[0]
+let top_headroom = vdd_nominal - tap[31]
+print fine_step_min_mv fine_step_max_mv step_min_mv step_max_mv vc_range top_headroom
+print vc_reference string_current_ua diode_current_ua supply_current_ua
 
 * codes 0, 16 and 31 at both supply limits
 let n = 0

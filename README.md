@@ -28,6 +28,10 @@ The three cells and their mirrors are drawn as one core by layout/gm_core.py (KL
 
 ![drawn core](doc/gm_core_layout.png)
 
+## Vc string
+
+Vc comes from a 32-tap res_high_po string fed with 8 uA from a copy of the bias unit. Codes 0 to 25 divide the voltage of an nfet_01v8_lvt diode at 7 uA, near its zero temperature coefficient, so they follow the lvt threshold over process as the zero of the cell error does, and move with neither temperature nor the res corner. Codes 26 to 31 lie above the diode, 48 mV apart, for cells whose own offset moves the zero up. The Vc search lands on code 14 at tt_027C_1v80, 11 at ss_000C_1v71 and 16 at ff_070C_1v89 (cell bench, extracted core) and leaves at most 14 nA at I2 = 10 uA. The error against Vc at each corner, with codes 3 and 28 marked, is plotted in doc/plots/cell_error_vc.png by scripts/cell_vc_curves.py.
+
 ## Offset loop
 
 The cells' outputs are differences of currents two to three times their own size, so their mismatch reaches the input amplified. The servo compares v2 with the input (through a 200 kOhm and 1 pF filter on the input side) in a pfet_01v8_lvt pair of about 5 nA, integrates the difference on its own 9.4 pF MIM, and injects a correction into v1 from an output stage biased by ioz, an Io copy. Its unity-gain frequency is therefore a fixed fraction of f0, about 0.0023 (2.4 kHz at code 12, time constant 59 us, servo_loop block bench, tt). While held, the servo's state is parked at its reset level and its load and tail are precharged. The hold ends about 28 us after the supply ramp and about 35 us after tm falls (servo_hold block bench, 24.6 to 31.5 us and 31.8 to 37.7 us over the crossings). A mismatched part's offset then settles with the servo's time constant: in the servo_loop block bench (tt, code 12) a 30 mV error is down to 1.8 mV 200 us and to 0.34 mV 300 us after the supply ramp. The offset bench reads each sample 560 us after the ramp.
@@ -43,7 +47,7 @@ The cells' outputs are differences of currents two to three times their own size
 | iref | input | 1.0 uA drawn out of the pin |
 | tune5..tune0 | input | tuning code, Io = (tune + 2) Iu |
 | fine3..fine0 | input | fine trim, Iu = Iu,nom (0.70 + 0.04 fine), Iu,nom = 70 nA; mid scale 8 gives Io = 1.00 uA at code 12 |
-| vc4..vc0 | input | Vc string code, 0.650 V (code 0) to 1.243 V (code 31) at typical (vcdac_dc block bench, schematic); mid scale 16 |
+| vc4..vc0 | input | Vc string code, 0.565 V (code 0) to 0.703 V (code 23) in 6 mV steps, 0.727 V (code 25) and 1.015 V (code 31) at typical (vcdac_dc block bench, schematic); mid scale 16 |
 | tm | input | test mode: cell A leaves the filter and connects to ti1, ti2 and tio; the servo is held |
 | ti1, ti2 | input | test currents I1 and I2 pushed into cell A |
 | tio | output | cell A's output current, sunk from the tester, which holds the pin at 0.9 V |
@@ -125,4 +129,4 @@ The project needs ngspice (45 here), Python 3.11 with pytest, NumPy and matplotl
 | signoff/ | the two sign-off configurations, the locked limits copy and the pending list |
 | tests/ | pytest, with its inputs and the planted faults (patches applied to a copy by signoff) in tests/cases/ |
 | doc/ | datasheet, design review table, headroom table, crossings, design failure notes, plots and the drawn core |
-| scripts/ | blocksim for block testbenches, headroom.py, crossings.py, thd_sweep.py and trim_yield.py (with records.py), plots.py and datasheet_tables.py, and results_table.py for the table above |
+| scripts/ | blocksim for block testbenches, headroom.py, crossings.py, cell_vc_curves.py, thd_sweep.py and trim_yield.py (with records.py), plots.py and datasheet_tables.py, and results_table.py for the table above |
