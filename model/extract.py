@@ -1,7 +1,7 @@
 from . import blocks
 from .filter import TEST_I1, Model, dac_current
 
-CELL_VC_CODES = (0, 2, 4, 8, 16, 31)
+CELL_VC_CODES = (0, 8, 11, 14, 17, 31)
 GUESS_V1 = 0.07
 
 
