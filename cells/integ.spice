@@ -13,9 +13,9 @@ xpcc v2s oc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=
 xpcck v2 vcp v2s vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * mim capacitors with a series res_high_po whose zero cancels the loop lag
-xc1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xc1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=18.1 l=18.1
 xr1 v1 t1 vss sky130_fd_pr__res_high_po w=0.35 l=8
-xc2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xc2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
 xr2 v2 t2 vss sky130_fd_pr__res_high_po w=0.35 l=8
 
 * estimated wire load
