@@ -18,7 +18,7 @@ blocks:
 	@for deck in benches/blocks/*.sp; do scripts/blocksim $$deck tt 27 1.8 || exit 1; done
 
 headroom:
-	$(PYTHON) scripts/headroom.py 14
+	$(PYTHON) scripts/headroom.py 15
 
 crossings:
 	$(PYTHON) scripts/crossings.py

@@ -314,3 +314,119 @@ Fourteen changes to the plan made while building the revision (the bias of the c
      - None yet
      - thd bench at mid-scale codes only
      - Open; THD is -38.5, -36.5 and -40.3 dBc at mid-scale codes (thd bench, tt, ss, ff)
+
+Findings on the revision after the corners
+------------------------------------------
+
+The plan's revision after the corners was reviewed by reading and hand calculation (findings 17 to 21). Findings 20 and 21 concern the offset loop's windup and recovery and have no run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 16 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 17
+     - The trim-window budget contradicted a rule that ss and ff land inside fine codes 1 to 14
+     - serious
+     - fc_trimmed alone judges the fine search; ss and ff may use the range's ends; the spread is measured by term
+     - trim bench at the three corners, doc/spread_table.rst
+     - tt trims to fine 7, ss to fine 15 and ff to fine 0, and fc_trimmed holds at all three (0.994 to 1.016, 0.976 to 0.995 and 1.003 to 1.028 MHz, trim bench, schematic). The spread table shows the integrating node as the largest term (1.225) and the loop lags second
+   * - 18
+     - Widened converters cut tune_ratio below 5
+     - serious
+     - Converters at w=2, beta kept near 19 uA/V2 by l=10; the gate (92 to 109 fF over the codes) is about 13% of the node, above the tenth that the fix asked for
+     - tune bench at the three corners
+     - tune_ratio 6.19, 6.59 and 6.51 at tt, ss and ff (schematic); it rose because the gate moves C by about 2% over the codes only
+   * - 19
+     - A standing current in the cell's output diode cannot reach the low-end budget
+     - serious
+     - Not used; the low end is analysed as the law's zero Ix0
+     - cell bench, cell_low block bench
+     - Ix0 is about 0.008 Io at tt and 0.010 Io at ss (cell_low block bench, schematic), and the test-mode error near I2 = 0 is 0.137 uA at tt; cell_error stays in pending with the note on the cell's low end
+   * - 20
+     - Clamping the servo's state leaves some code 0 samples with no operating point
+     - serious
+     - Not built yet
+     - step0 bench, overload bench
+     - Not run; step0 rows stay in pending
+   * - 21
+     - Recovery from the servo's clamp is slew-limited
+     - moderate
+     - Not built yet
+     - overload bench
+     - Not run
+
+Review of the Vc string and converter change
+--------------------------------------------
+
+The Vc string on an lvt diode reference, the converters at nfet_01v8_lvt w=2 l=10 in place of the plan's nfet_01v8, and the rows trim_vc_code and thd_trimmed were reviewed once by reading and hand calculation, by a reviewer that had no part in them and had only the specification, the plan and a description of the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 16 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R17
+     - The string's range was set from schematic zeros while cell_error is read on the extracted core; if the extracted zero at ss lay as low as the old code 0 suggested, ss would land on codes 0 to 3
+     - serious (conditional)
+     - The cell and trim benches run on the extracted core in the sign-off run
+     - cell and trim benches at the three corners, extracted core
+     - See the sign-off run in the README: the Vc codes picked there are the figures of row trim_vc_code
+   * - R18
+     - At ff the string's code 0 lies about 0.09 V below the error's zero, near the 3 uA stop of the trim, so a mismatched part could stop the trim
+     - moderate
+     - None yet
+     - cell and trim benches at ff with the error logged at codes 0 and 31
+     - Open, in pending under review-trim-stop
+   * - R19
+     - The zero rises about 0.12 V per volt of supply and the string does not follow it, so a part trimmed at 1.80 V reads 0.035 to 0.07 uA more error at 1.89 V
+     - moderate
+     - None yet
+     - row cell_error_held
+     - At ss_000C_1v71 the held code is two codes above the corner's own (cell bench, schematic); the held error is set by the low end in any case
+   * - R20
+     - The Vc device moves the cutoff at code 12 by 2.6% over the codes 11 to 16 that the search picks, against 1% in the plan
+     - moderate
+     - Budget the measured term; the window closes with it (spread table)
+     - trim bench, spread table
+     - fc_trimmed holds at the three corners with it; the plan's 1% is not met and stays in pending under review-vc-cutoff
+   * - R21
+     - The model bench compares at Vc code 16 while parts trim to codes 11 to 16
+     - moderate
+     - None yet; both sides use the same code 16, so the row compares like with like
+     - model bench
+     - Open, in pending under review-model-vc
+   * - R22
+     - The converters' beta spread may be understated against a width law fitted to the plan's figures (1.146 predicted at w=2)
+     - moderate
+     - Measured the plan's way in the sqlaw_beta block bench
+     - sqlaw_beta block bench at ss and ff, 27 C
+     - 18.56 against 19.39 uA/V2, 1.045 (schematic); the old w=0.86 device measured 1.100 there, not 1.283
+   * - R23
+     - Converter gate above a tenth of its node (13 to 14.5%)
+     - moderate
+     - Kept; the rule's purpose (C moving with the code) is checked by tune_ratio
+     - tune bench
+     - tune_ratio 6.19 to 6.59 (schematic)
+   * - R24
+     - vcm and the converters' overdrive at code 63 differ from the plan's figures (vcm about 0.57 V at code 12, 0.27 V of overdrive at code 63)
+     - minor
+     - Figures corrected in the README and datasheet
+     - sqlaw_beta block bench
+     - vcm 0.566, 0.599 and 0.526 V at code 12 at tt, ss and ff (sqlaw_beta block bench, schematic)
+   * - R25
+     - trim_vc_code would be read at the corner's supply if the bench set only 27 C
+     - minor
+     - None needed: the trim bench passes 27 C and 1.80 V to every measurement
+     - trim bench
+     - Confirmed by reading benches/trim_bench.py

@@ -18,7 +18,7 @@ tomsqrtlowpass is a tunable second-order low-pass filter built in the square-roo
  tm -> [tmux]: cell A to ti1, ti2 and tio; [servo] held
 ```
 
-Three square-law converters turn the input and the two state voltages into currents Ix = beta (Vx - VT)^2, with beta near 22 uA/V^2. Each geometric-mean cell returns sqrt(Io Ix) = g (Vx - VT), so the integrators see g (U - V2) and g (V1 - VT) - (g/Q)(V2 - VT), with g = sqrt(Io beta). The cutoff therefore follows sqrt(Io), and Io is set by the tuning code and the fine trim. At code 0 the cells run in weak inversion (inversion coefficient near 0.6), at code 12 near 3.5 and at code 63 near 20 (doc/headroom.rst).
+Three square-law converters turn the input and the two state voltages into currents Ix = beta (Vx - VT)^2, with beta near 19 uA/V^2 (nfet_01v8_lvt w=2 l=10, sqlaw_beta block bench, schematic). Each geometric-mean cell returns sqrt(Io Ix) = g (Vx - VT), so the integrators see g (U - V2) and g (V1 - VT) - (g/Q)(V2 - VT), with g = sqrt(Io beta). The cutoff therefore follows sqrt(Io), and Io is set by the tuning code and the fine trim. At code 0 the cells run in weak inversion (inversion coefficient near 0.6), at code 12 near 3.5 and at code 63 near 20 (doc/headroom.rst).
 
 ## Geometric-mean cell
 
@@ -68,37 +68,39 @@ Every row of the specification and the project's own rows, from the last full si
 
 | Row | Limit | Unit | tt_027C_1v80 | ss_000C_1v71 | ff_070C_1v89 | Status |
 |---|---|---|---|---|---|---|
-| fc_typical | min 0.98, max 1.08 | MHz | 1.04 | not required | not required | met |
-| stopband | min 30 | dB | 36.01 | 38.42 | 33.67 | met |
-| stability | max 10 | % | 0.5078 to 3.324 | 0.05098 to 2.264 | 1.032 to 8.045 | met |
-| startup | max 20 | us | 0.46 to 6.253 | 1.328 to 13.37 | 0.3951 to 5.641 | met |
-| fc_trimmed | min 0.97, max 1.03 | MHz | 0.9881 to 1.006 | 0.9877 to 0.9994 | 1.162 to 1.185 | missed |
-| fc_drift | min -15, max 15 | % | -10.33 to 8.813 | -10.88 to 8.557 | -8.742 to 8.588 | met |
-| tune_ratio | min 5 |  | 5.46 | 5.674 | 6.041 | met |
-| fc_code0 | max 0.5 | MHz | 0.3532 | 0.4005 | 0.4033 | met |
-| fc_code63 | min 2 | MHz | 2.283 | 2.307 | 2.697 | met |
-| cell_error | max 0.1 | uA | 0.1373 | 0.2574 | 0.1024 | missed |
-| peaking | max 0.5 | dB | 0.03833 | 0.0008801 | 0.06507 | met |
-| thd | max -35 | dBc | -38.46 | -36.46 | -40.27 | met |
-| offset | min -15, max 15 | mV | -10.02 to 8.356 | not required | not required | met |
-| startup_level | min -50, max 50 | mV | -6.167 to 6.111 | -8.655 to 5.586 | -6.814 to 7.67 | met |
-| supply_current | max 400 | uA | 177.7 | not required | not required | met |
-| model_agreement | min -3, max 3 | % | 0.008811 | -0.2062 | -1.03 | met |
-| thd_stretch | max -40 | dBc | -38.46 | -36.46 | -40.27 | stretch, missed |
-| noise | max 300 | uVrms | 990.6 | 899.3 | 1167 | stretch, missed |
-| step_swing | min 90, max 110 | mV | 95.47 to 98.18 | 95.21 to 97.88 | 95.17 to 97.91 | met |
-| code_change | min -50, max 50 | mV | 6.12 to 8.197 | 5.417 to 7.369 | 6.884 to 9.537 | met |
-| cell_error_held | max 0.1 | uA | 0.1373 | 0.2574 | 0.1024 | missed |
+| fc_typical | min 0.98, max 1.08 | MHz | 1.021 | not required | not required | met |
+| stopband | min 30 | dB | 37.13 | 39.02 | 35.93 | met |
+| stability | max 10 | % | 1.637 to 4.466 | 1.133 to 4.701 | 2.074 to 8.03 | met |
+| startup | max 20 | us | 0.46 to 6.301 | 1.407 to 13.51 | 0.4153 to 4.907 | met |
+| fc_trimmed | min 0.97, max 1.03 | MHz | 0.9943 to 1.016 | 0.9757 to 0.9948 | 1.003 to 1.028 | met |
+| fc_drift | min -15, max 15 | % | -11.17 to 9.206 | -11.68 to 9.269 | -9.497 to 8.756 | met |
+| tune_ratio | min 5 |  | 6.191 | 6.594 | 6.504 | met |
+| fc_code0 | max 0.5 | MHz | 0.3782 | 0.3804 | 0.3593 | met |
+| fc_code63 | min 2 | MHz | 2.386 | 2.33 | 2.394 | met |
+| cell_error | max 0.1 | uA | 0.1373 | 0.1351 | 0.1024 | missed |
+| peaking | max 0.5 | dB | 0.04452 | 0.008171 | 0.07074 | met |
+| thd | max -35 | dBc | -41.64 | -40.2 | -42.55 | met |
+| offset | min -15, max 15 | mV | -10.86 to 8.842 | not required | not required | met |
+| startup_level | min -50, max 50 | mV | -5.825 to 5.967 | -8.127 to 5.499 | -6.665 to 7.585 | met |
+| supply_current | max 400 | uA | 181.1 | not required | not required | met |
+| model_agreement | min -3, max 3 | % | -0.1276 | -0.04056 | -1.135 | met |
+| thd_stretch | max -40 | dBc | -41.64 | -40.2 | -42.55 | stretch, met |
+| noise | max 300 | uVrms | 976.1 | 877.7 | 1157 | stretch, missed |
+| step_swing | min 90, max 110 | mV | 95.51 to 98.24 | 95.32 to 97.95 | 95.21 to 97.97 | met |
+| code_change | min -50, max 50 | mV | 5.998 to 7.696 | 5.272 to 7.095 | 7.169 to 9.572 | met |
+| cell_error_held | max 0.1 | uA | 0.1373 | 0.1352 | 0.1024 | missed |
+| trim_vc_code | min 3, max 28 |  | 14 | 13 | 15 | met |
+| thd_trimmed | max -35 | dBc | -41.63 | -45.21 | -38.05 | met |
 | tune_law | min -2, max 2 | % | -0.04222 to 0.04505 | -0.07108 to 0.03957 | -0.06636 to 0.3582 | met |
-| icm_law | min -2, max 2 | % | -0.0494 to 0.01857 | -0.0728 to 0.01953 | -0.07398 to 0.1012 | met |
+| icm_law | min -2, max 2 | % | -0.04927 to 0.01878 | -0.07222 to 0.01981 | -0.07394 to 0.1013 | met |
 | cell_slope | min 0 |  | 0.1016 to 0.3402 | 0.09296 to 0.1729 | 0.103 to 0.3463 | met |
-| step0_overshoot | max 10 | % | 0 to 5.219e+05 | not required | not required | missed |
-| step0_swing | min 90, max 110 | mV | -4.533 to 985.7 | not required | not required | missed |
-| servo_lift | min -0.5, max 0.5 | % | -1.241 to 3.112 | -1.483 to 2.279 | -1.395 to 3.661 | missed |
+| step0_overshoot | max 10 | % | 0.004649 to 3.025e+04 | not required | not required | missed |
+| step0_swing | min 90, max 110 | mV | -3.378 to 148.8 | not required | not required | missed |
+| servo_lift | min -0.5, max 0.5 | % | -1.099 to 3.219 | -1.28 to 2.403 | -1.275 to 3.756 | missed |
 
-Figures from the full sign-off run signoff run signoff/tomsqrtlowpass.toml of 2026-12-23, 12:43 UTC (clean clone of commit cfffa1b, 19 min 5 s for both configurations on 8 cores while make trim-yield ran beside it, verdict SIGNOFF OPEN), every figure on the extracted core: gm_core alone, extracted from its layout with its capacitance (configured in values.csv); gm_core extracted from its layout with its capacitance, the other blocks from their schematics (schematic in values.csv).
+Figures from the full sign-off run signoff run signoff/tomsqrtlowpass.toml of 2026-12-23, 21:38 UTC (clean clone of commit ccfeb53 with a copy of shared/ beside it and an empty HOME, 16 min 57 s for both configurations on 8 cores while make spread and make trim-yield ran beside it at low priority, verdict SIGNOFF OPEN), every figure on the extracted core: gm_core alone, extracted from its layout with its capacitance (configured in values.csv); gm_core extracted from its layout with its capacitance, the other blocks from their schematics (schematic in values.csv).
 
-Only rows printed as met are met. The rows that miss stand in signoff/pending, which CI prints, each with its best figure and the note in doc/ that records its attempts, together with the open design items of the review. The three planted faults were caught in the run: the servo input filter bypassed (row stopband), the integ copy of cell C drawn twice its size (row fc_typical, 2.17 MHz; in a hand run of the model bench on the patched copy at tt the model's cutoff moved from 1.034 to 2.155 MHz, its static Q from 0.60 to 0.89 and V1's DC level from 661 to 543 mV, still within 0.6% of the transistors) and a gate drawn on the wrong net in the core (LVS). Design failures met so far are described in doc/, the review table is doc/design_review.rst, the headroom table doc/headroom.rst and the crossings doc/crossings.rst.
+Only rows printed as met are met. The rows that miss stand in signoff/pending, which CI prints, each with its best figure and the note in doc/ that records its attempts, together with the open design items of the review. The three planted faults were caught in the run: the servo input filter bypassed (row stopband, 18.6 to 19.4 dB), the integ copy of cell C drawn twice its size (row fc_typical, 1.99 MHz; in an earlier hand run of the model bench on the patched copy at tt, on the design before the converters were widened, the model's cutoff moved from 1.034 to 2.155 MHz, its static Q from 0.60 to 0.89 and V1's DC level from 661 to 543 mV) and a gate drawn on the wrong net in the core (LVS). Design failures met so far are described in doc/, the review table is doc/design_review.rst, the headroom table doc/headroom.rst, the crossings doc/crossings.rst and the spread of the cutoff between the processes doc/spread_table.rst.
 
 ## Tools
 
@@ -106,12 +108,13 @@ The project needs ngspice (45 here), Python 3.11 with pytest, NumPy and matplotl
 
 | command | what it does |
 |---|---|
-| `make` | draws the core, then runs every bench at tt_027C_1v80 with `signoff sim` |
+| `make` | draws the core, then runs every bench at tt_027C_1v80 with `signoff sim`, prints the whole table, and fails naming the missed rows |
 | `make layout` | draws gm_core into build/layout/gm_core.gds and writes doc/gm_core_layout.png |
 | `make test` | draws the core, runs pytest, then `signoff run signoff/gm_core.toml` and `signoff run signoff/tomsqrtlowpass.toml` |
 | `make blocks` | runs the block testbenches in benches/blocks/ at typical with scripts/blocksim |
-| `make headroom` | writes doc/headroom.rst from the end of a power-up transient of the schematic (fine 14 is the slow corner's trim code) |
+| `make headroom` | writes doc/headroom.rst from the end of a power-up transient of the schematic (fine 15 is the slow corner's trim code) |
 | `make crossings` | runs each block's testbench listed in scripts/crossings.py at the five crossings and writes doc/crossings_table.rst |
+| `make spread` | the cutoff's ratio between the ff and ss processes at 27 C, by term, from block runs, the model and the trim bench; adds a column named LABEL to doc/spread_table.rst |
 | `make thd-sweep` | THD against amplitude on the model at codes 0, 12 and 63 at the three corners, with the transistor figure at 100 mVpp; writes build/thd-sweep/thd.json and doc/thd_sweep_table.rst |
 | `make trim-yield` | the production trim on 10,000 model samples; writes build/trim-yield/yield.json and doc/trim_yield_table.rst |
 | `make plots` | the datasheet's plots in doc/plots/ and its tables in doc/datasheet_tables.rst, from build/signoff/tomsqrtlowpass after a full run and from the THD sweep |
