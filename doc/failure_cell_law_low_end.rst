@@ -41,3 +41,43 @@ Attempts
 The row stands in the pending list with the figures of attempt 2. The cell
 law near I2 = 0 and the static error of the Vc-trimmed cell stay above 0.1 uA
 with the stacked cell at the sizes the headroom at code 63 allows.
+
+Attempts on the new Vc string
+-----------------------------
+
+The Vc string now lets the search land inside its range at every corner
+(codes 14, 13 and 15 at tt, ss and ff), so the three attempts above are
+counted again on the new design. The cell_low block bench (cell A alone at
+Io = 1 uA, Vc at the zero of the error at I2 = 10 uA, schematic) prints the
+law's zero Ix0, the I2 at which the one-way output first reaches 10 nA, and
+the error near it.
+
+1. New Vc string, cell as drawn: 0.137, 0.135 and 0.102 uA at tt, ss and ff
+   (cell bench, extracted core, CI run of commit ccfeb53). The error left at
+   I2 = 10 uA after the search is 8 to 14 nA, so the whole figure is the low
+   end and the middle of the triangle. In the block bench Ix0 is 8.2 nA at
+   tt and 10.0 nA at ss_000C_1v71 (0.008 and 0.010 Io), with -91 and -99 nA
+   of error near it; at ff_070C_1v89 the output never clamps (20 nA at
+   I2 = 0) and the error peaks at +99 nA at I2 = 1 uA.
+2. Every stack unit at l = 3 (W/L 0.33), to run the input devices in
+   stronger inversion at Io = 1 uA: Ix0 rose to 14.2 and 15.0 nA at tt and
+   ss, the error near it to -110 and -113 nA, and the ss triangle reached
+   0.19 uA because the Vc zero moved to 0.626 V at ss and 0.712 V at ff
+   (cell_low block bench). At l = 4 Ix0 was 15.4 nA at tt and the zero at ff
+   moved to 1.23 V, outside the string. Withdrawn.
+3. Every stack unit at l = 1.5 (W/L 0.67): Ix0 fell to 6.9 and 8.7 nA at tt
+   and ss, but the error near it stayed at -91 and -98 nA, and ff rose to
+   +111 nA at I2 = 1 uA (cell_low block bench). Withdrawn.
+
+Analysis
+--------
+
+The plan assumed that the law's zero falls as the input devices move into
+stronger inversion. In this stacked cell it does the opposite over the sizes
+that the layout's units allow: Ix0 is 6.9 nA at W/L 0.67, 8.2 nA at 0.5 and
+14 to 15 nA at 0.33 and 0.25 at tt, and the error near it stays between -90
+and -115 nA. The smallest Ix0 found is 0.0069 Io (l = 1.5), above the 0.005 Io
+that a low end of 0.07 uA needs. The headroom at code 63 at ss is not what
+limits it, since the shorter units that give the smallest Ix0 also take the
+smallest stack voltage. With the middle of the triangle at +45 to +99 nA as
+well, the row stays in the pending list with the figures of attempt 1.
