@@ -45,17 +45,24 @@ scripts/blocksim (`make crossings`), and are not part of CI.
 Results
 -------
 
-Every testbench ran at every crossing and no block stopped working. The
-figures stay close to their values at the specification's own corners:
+Every testbench ran at every crossing and no block stopped working. Until
+commit 53d96ed scripts/blocksim moved only the wiring parasitics with the
+passive corner and kept res_high_po and cap_mim_m3_1 at their nominal values,
+so the table below, run after that fix on commit ccfeb53 and its converters
+and Vc string, is the first with the passives at their corners:
 
-* The tuning DAC's outputs hold their law within 0.23% and keep 0.13 to 0.14 V
+* The tuning DAC's outputs hold their law within 0.42% and keep 0.13 to 0.14 V
   of compliance, and the fine trim DAC within 0.49%.
-* The filter core with bench currents (core_ac, code 12 currents) keeps its
-  cutoff between 0.96 and 1.05 MHz and at least 35.3 dB of attenuation at
-  10 MHz.
-* The servo keeps 1.44 to 1.49 Io of range, releases 24.6 to 31.5 us after the
-  supply ramp and 31.8 to 37.7 us after test mode, and its load moves by less
-  than 3.1 mV in the last 5 us before release.
+* The Vc string's code 0 lies at 0.545 to 0.585 V and its step stays 6 mV. The
+  zero of the cell error at I2 = 10 uA (cell_vc, ideal Vc) lies at 0.621 to
+  0.674 V, so the search lands on codes 12 to 15, inside 3 to 28.
+* The converters' beta is 16.5 to 20.9 uA/V2 and vcm at code 12 0.53 to
+  0.60 V (sqlaw_beta).
+* The filter core with bench currents (core_ac, code 12 currents, MIM at its
+  corner) keeps its cutoff between 0.76 and 1.10 MHz, untrimmed, and at least
+  35.5 dB of attenuation at 10 MHz.
+* The servo keeps 1.44 to 1.48 Io of range and releases 20.9 to 36.1 us after
+  the supply ramp and 28.2 to 42.3 us after test mode.
 * The buffer's current source keeps 0.37 V between vdd and out with the input
   at 0.80 V at ss_000C_1v71_rclow, the lowest of the five.
 

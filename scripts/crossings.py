@@ -23,7 +23,7 @@ CROSSINGS = {
     "ff_070C_1v89_rchigh": ("ff", 70, 1.89, "res_high__cap_high"),
 }
 
-BENCHES = ["bias_dc", "trimdac_dc", "idac_dc", "vcdac_dc", "gm_core_dc", "core_ac", "tmux_dc", "buf_tran",
+BENCHES = ["bias_dc", "trimdac_dc", "idac_dc", "vcdac_dc", "cell_vc", "sqlaw_beta", "gm_core_dc", "core_ac", "tmux_dc", "buf_tran",
            "servo_dc", "servo_hold"]
 
 def run(job):
