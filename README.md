@@ -30,7 +30,7 @@ The three cells and their mirrors are drawn as one core by layout/gm_core.py (KL
 
 ## Vc string
 
-Vc comes from a 32-tap res_high_po string fed with 8 uA from a copy of the bias unit. Codes 0 to 25 divide the voltage of an nfet_01v8_lvt diode at 7 uA, near its zero temperature coefficient, so they follow the lvt threshold over process as the zero of the cell error does, and move with neither temperature nor the res corner. Codes 26 to 31 lie above the diode, 48 mV apart, for cells whose own offset moves the zero up. The Vc search lands on code 14 at tt_027C_1v80, 11 at ss_000C_1v71 and 16 at ff_070C_1v89 (cell bench, extracted core) and leaves at most 14 nA at I2 = 10 uA. The error against Vc at each corner, with codes 3 and 28 marked, is plotted in doc/plots/cell_error_vc.png by scripts/cell_vc_curves.py.
+Vc comes from a 32-tap res_high_po string fed with 8 uA from a copy of the bias unit. Codes 0 to 25 divide the voltage of an nfet_01v8_lvt diode at 7 uA, near its zero temperature coefficient, so they follow the lvt threshold over process as the zero of the cell error does, and move with neither temperature nor the res corner. Codes 26 to 31 lie above the diode, 48 mV apart, for cells whose own offset moves the zero up. The Vc search lands on code 14 at tt_027C_1v80, 11 at ss_000C_1v71 and 16 at ff_070C_1v89 (cell bench, extracted core, CI run of commit ccfeb53), and the production trim at 27 C and 1.80 V on codes 14, 13 and 15 (row trim_vc_code) and leaves at most 14 nA at I2 = 10 uA. The error against Vc at each corner, with codes 3 and 28 marked, is plotted in doc/plots/cell_error_vc.png by scripts/cell_vc_curves.py.
 
 ## Offset loop
 
