@@ -121,6 +121,18 @@ def cell_error(name, vcode, fine=8, i2=10e-6, temp=None, vdd=None):
     return one(found, "iout", name) - (1e-6 * i2) ** 0.5
 
 
+def law_zero(path, io=1e-6, threshold=0.01):
+    """I2 at which the cell's output first reaches threshold x I1 on the triangle's rising slope."""
+    data = [tuple(map(float, line.split())) for line in Path(path).read_text().splitlines()[1:] if line.strip()]
+    if not data:
+        raise SimulationError(f"{path}: no triangle points")
+    peak = max(range(len(data)), key=lambda index: data[index][1])
+    for _, i2, error in data[:peak + 1]:
+        if error + (io * i2) ** 0.5 >= threshold * io:
+            return i2
+    raise SimulationError(f"{path}: the output never reached {threshold * io:g} A")
+
+
 def triangle_error(name, vcode, fine=8, temp=None, vdd=None):
     """Largest |I(tio) - sqrt(I1 I2)| with I1 = 1 uA and I2 a 0 to 10 uA triangle.
 

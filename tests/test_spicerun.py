@@ -53,3 +53,42 @@ def test_run_needs_the_sign_off_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(KeyError):
         spicerun.run("missing", "")
+
+
+def triangle_file(path, zero, io=1e-6):
+    """A triangle whose cell reads zero below I2 = zero and sqrt(I1 (I2 - zero)) above it."""
+    lines = [" time i2 cell_error"]
+    for step in range(201):
+        i2 = 10e-6 * (step if step <= 100 else 200 - step) / 100
+        output = (io * (i2 - zero)) ** 0.5 if i2 > zero else 0.0
+        lines.append(f" {step * 1e-5:.6e} {i2:.6e} {output - (io * i2) ** 0.5:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_law_zero_known_answer(tmp_path):
+    # the output reaches 10 nA at I2 = zero + 0.1 nA, and the sweep steps by 0.1 uA
+    assert spicerun.law_zero(triangle_file(tmp_path / "a.txt", 0.25e-6)) == pytest.approx(0.3e-6)
+    assert spicerun.law_zero(triangle_file(tmp_path / "b.txt", 0.55e-6)) == pytest.approx(0.6e-6)
+
+
+def test_law_zero_reads_the_rising_slope_only(tmp_path):
+    path = triangle_file(tmp_path / "a.txt", 0.25e-6)
+    lines = path.read_text().splitlines()
+    # a falling slope that reads high near I2 = 0 must not move the figure
+    lines[-1] = " 2.0e-03 1.0e-09 5.0e-07"
+    path.write_text("\n".join(lines) + "\n")
+    assert spicerun.law_zero(path) == pytest.approx(0.3e-6)
+
+
+def test_law_zero_fails_on_empty_garbled_or_dead_output(tmp_path):
+    (tmp_path / "empty.txt").write_text(" time i2 cell_error\n")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.law_zero(tmp_path / "empty.txt")
+    (tmp_path / "garbled.txt").write_text(" time i2 cell_error\n 0 x 1\n")
+    with pytest.raises(ValueError):
+        spicerun.law_zero(tmp_path / "garbled.txt")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.law_zero(triangle_file(tmp_path / "dead.txt", 20e-6))
+    with pytest.raises(FileNotFoundError):
+        spicerun.law_zero(tmp_path / "missing.txt")
