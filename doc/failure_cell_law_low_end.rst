@@ -72,12 +72,33 @@ the error near it.
 Analysis
 --------
 
-The plan assumed that the law's zero falls as the input devices move into
-stronger inversion. In this stacked cell it does the opposite over the sizes
-that the layout's units allow: Ix0 is 6.9 nA at W/L 0.67, 8.2 nA at 0.5 and
-14 to 15 nA at 0.33 and 0.25 at tt, and the error near it stays between -90
-and -115 nA. The smallest Ix0 found is 0.0069 Io (l = 1.5), above the 0.005 Io
-that a low end of 0.07 uA needs. The headroom at code 63 at ss is not what
-limits it, since the shorter units that give the smallest Ix0 also take the
-smallest stack voltage. With the middle of the triangle at +45 to +99 nA as
-well, the row stays in the pending list with the figures of attempt 1.
+Longer stack units do not lower the law's zero in this cell: Ix0 is 6.9 nA at
+W/L 0.67, 8.2 nA at 0.5 and 14 to 15 nA at 0.33 and 0.25 at tt, and the error
+near it stays between -90 and -115 nA (attempts 2 and 3). A wider sizing
+search in the cell_low block bench (schematic, not drawn) gave these results:
+
+* Half-width self-cascodes lower Ix0 to 0.3 nA at tt and 1.9 nA at ss, but
+  the error moves to the middle of the triangle (0.12 uA at tt, 0.15 uA at ff)
+  and xm3k loses 30 mV more at code 63 at ss.
+* An Ix device of a quarter to half the Io device's beta, with the output
+  stack kept at their geometric mean, removes the law's zero at every corner.
+  With today's I3 diode (w=4.8) the stack then leaves the io source 0.004 to
+  0.06 V at ss_000C_1v71 code 63 fine 15, and xm3k falls out of saturation,
+  so the headroom allows today's Ix0 of 0.008 Io at tt and no smaller.
+* Widening the I3 diode and its copy to w=6 to 7.2 restores that headroom
+  (xm3k +0.007 to +0.045 V) but takes 30 to 50 mV more from the I3 cascodes
+  at ff, and the error then peaks near I2 = 1 uA (+0.09 uA at tt, +0.13 uA at
+  ff), where the I3 copy reads up to 8% high at ff because its diode-side
+  cascode leaves saturation.
+* With the self-cascodes also four times as wide the block bench reached
+  0.068, 0.069 and 0.097 uA at tt, ss and ff, but the filter's untrimmed
+  cutoff rose to 1.33 MHz (ac bench, tt, schematic), outside row fc_typical,
+  because the wide cascodes add about 10 degrees of lag on io.
+
+The smallest Ix0 that the headroom at code 63 at ss allows with the I3 diode
+as drawn is therefore today's 0.008 Io (0.010 Io at ss), above the 0.005 Io
+that a low end of 0.07 uA needs. A cell that meets the row needs a weaker Ix
+device, a wider I3 diode and copy with their cascode bias set again for ff,
+and the loop's phase taken back elsewhere; that is a redesign of the core and
+its layout, and the row stays in the pending list with the figures of
+attempt 1.
