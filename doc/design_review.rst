@@ -347,7 +347,7 @@ The plan's revision after the corners was reviewed by reading and hand calculati
      - serious
      - Not used; the low end is analysed as the law's zero Ix0
      - cell bench, cell_low block bench
-     - Ix0 is about 0.008 Io at tt and 0.010 Io at ss (cell_low block bench, schematic), and the test-mode error near I2 = 0 is 0.137 uA at tt; cell_error stays in pending with the note on the cell's low end
+     - Ix0 is about 0.008 Io at tt and 0.010 Io at ss (cell_low block bench, schematic) and 0.023, 0.022 and 0.015 Io at tt, ss and ff in test mode (cell bench, extracted core, CI run of commit 069dfd0); the test-mode error near I2 = 0 is 0.137 uA at tt; cell_error stays in pending with the note on the cell's low end
    * - 20
      - Clamping the servo's state leaves some code 0 samples with no operating point
      - serious

@@ -57,7 +57,9 @@ the error near it.
    I2 = 10 uA after the search is 8 to 14 nA, so the whole figure is the low
    end and the middle of the triangle. In the block bench Ix0 is 8.2 nA at
    tt and 10.0 nA at ss_000C_1v71 (0.008 and 0.010 Io), with -91 and -99 nA
-   of error near it; at ff_070C_1v89 the output never clamps (20 nA at
+   of error near it. In test mode, where tmux and the filter's own Io source
+   feed the cell, the cell bench reads Ix0 at 22.6, 21.9 and 14.6 nA at tt,
+   ss and ff (ix0_na, clean-clone CI run of commit 069dfd0, extracted core); at ff_070C_1v89 the output never clamps (20 nA at
    I2 = 0) and the error peaks at +99 nA at I2 = 1 uA.
 2. Every stack unit at l = 3 (W/L 0.33), to run the input devices in
    stronger inversion at Io = 1 uA: Ix0 rose to 14.2 and 15.0 nA at tt and
