@@ -3,10 +3,7 @@
 
 Writes doc/plots/cell_error_vc.png and prints the code the production Vc search lands on at each.
 """
-import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import matplotlib
 
@@ -14,10 +11,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+import records  # noqa: E402
 
-import spicerun  # noqa: E402
+ROOT = records.ROOT
 from trim import TrimError, trim_vc  # noqa: E402
 
 # label: process, temperature, supply, passive corner
@@ -31,21 +27,10 @@ CORNERS = {
 MARKED = (3, 28)
 
 
-def blocksim(bench, process, temp, vdd, rescap):
-    done = subprocess.run([str(ROOT / "scripts/blocksim"), f"benches/blocks/{bench}.sp", process, str(temp),
-                           f"{vdd:.2f}", rescap], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode:
-        raise SystemExit(f"{bench} at {process} {temp} C {vdd:.2f} V failed:\n{done.stdout}{done.stderr}")
-    name = f"{bench}_{process}_{temp}C_{vdd:.2f}V"
-    if rescap != "res_typical__cap_typical":
-        name += f"_{rescap}"
-    return spicerun.values(done.stdout), ROOT / "build/blocks" / name
-
-
 def corner(settings):
-    _, folder = blocksim("cell_vc", *settings)
+    _, folder = records.blocksim("cell_vc", *settings)
     curve = np.loadtxt(folder / "errvc.txt")
-    found, _ = blocksim("vcdac_dc", *settings)
+    found, _ = records.blocksim("vcdac_dc", *settings)
     taps = [found[f"vc_code{code}"][0] for code in range(32)]
     return curve[:, 0], curve[:, 1], taps
 

@@ -4,15 +4,12 @@
 Writes doc/crossings_table.rst with every printed figure beside its typical value.
 """
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+import records
 
-import spicerun  # noqa: E402
+ROOT = records.ROOT
 
 # name: process, temperature, supply, passive corner
 CROSSINGS = {
@@ -28,13 +25,12 @@ BENCHES = ["bias_dc", "trimdac_dc", "idac_dc", "vcdac_dc", "cell_vc", "sqlaw_bet
 
 def run(job):
     bench, crossing = job
-    process, temp, vdd, rescap = CROSSINGS[crossing]
-    done = subprocess.run([str(ROOT / "scripts/blocksim"), f"benches/blocks/{bench}.sp", process, str(temp),
-                           f"{vdd:.2f}", rescap], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode:
+    try:
+        found, _ = records.blocksim(bench, *CROSSINGS[crossing])
+    except RuntimeError:
         return job, None
     # the first value of each name, as the benches print one figure a name
-    return job, {name: f"{found[0]:.6g}" for name, found in spicerun.values(done.stdout).items()}
+    return job, {name: f"{found[0]:.6g}" for name, found in found.items()}
 
 
 def main():

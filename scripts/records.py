@@ -29,6 +29,19 @@ def sign_off_sim(bench, corner, out, netlist_only=False):
     return folder
 
 
+def blocksim(bench, process, temp, vdd, rescap="res_typical__cap_typical"):
+    """One block testbench through scripts/blocksim; returns its printed values and its run folder."""
+    done = subprocess.run([str(ROOT / "scripts/blocksim"), f"benches/blocks/{bench}.sp", process, str(temp),
+                           f"{vdd:.2f}", rescap], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode:
+        raise RuntimeError(f"{bench} at {process} {temp} C {vdd:.2f} V {rescap} failed:\n{done.stdout}{done.stderr}")
+    # blocksim names its folder from the same arguments
+    name = f"{bench}_{process}_{temp}C_{vdd:.2f}V"
+    if rescap != "res_typical__cap_typical":
+        name += f"_{rescap}"
+    return spicerun.values(done.stdout), ROOT / "build/blocks" / name
+
+
 def use_folder(folder, run_folder=None, header=None):
     """Point spicerun at a bench folder that signoff made, so that later block runs share its netlist."""
     folder = Path(folder)
