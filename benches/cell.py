@@ -23,8 +23,14 @@ vc = search("corner")
 worst = spicerun.triangle_error("triangle_corner", vc)
 print(f"vc_code = {vc}")
 print(f"err_ua = {worst * 1e6:.6g}")
-print("* the law's zero: I2 where the output first reaches 1% of I1")
-print(f"ix0_na = {spicerun.law_zero(Path(os.environ['SIGNOFF_DIR']) / 'triangle_triangle_corner.txt') * 1e9:.6g}")
+
+# the law's zero, where the output reaches 1% of I1, on both slopes of the static triangle
+triangle = Path(os.environ["SIGNOFF_DIR"]) / "triangle_triangle_corner.txt"
+rising = spicerun.law_zero(triangle)
+falling = spicerun.law_zero(triangle, slope="falling")
+print(f"ix0_na = {rising * 1e9:.6g}")
+print(f"ix0_fall_na = {falling * 1e9:.6g}")
+print(f"ix0_split_na = {abs(rising - falling) * 1e9:.6g}")
 
 # production code: searched at 27 C and 1.80 V on this process, then held at the corner
 if float(os.environ["SIGNOFF_TEMP"]) == 27 and float(os.environ["SIGNOFF_VDD"]) == 1.80:

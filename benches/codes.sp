@@ -1,5 +1,5 @@
 * io and icm of the top-level netlist at all 64 tuning codes, mid-scale trim, in test mode
-* test mode parks the idac output of cell a on its dummy diode, so io does not depend on the loop
+* in test mode the dacs run from the tester's 1 uA on ti1 and cell a is out of the loop, so io does not depend on it
 .include cells/tomsqrtlowpass.spice
 vvdd vdd 0 {vdd}
 vcode code 0 0
@@ -20,7 +20,7 @@ vf3 f3 0 {vdd}
 vc4 c4 0 {vdd}
 vtm tms 0 {vdd}
 rtm tms tmh 1k
-rti1 ti1 0 1g
+iti1 0 ti1 1u
 rti2 ti2 0 1g
 rtio tio 0 1g
 ein ins 0 vcm 0 1
@@ -28,9 +28,9 @@ rin ins in 1k
 cload out 0 2p
 xdut vdd 0 in out vcm iref t5 t4 t3 t2 t1 t0 f3 0 0 0 c4 0 0 0 0 tmh ti1 ti2 tio tomsqrtlowpass
 .control
-save v(code) @m.xdut.xtmux.xdio.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xsqlaw.xmr.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(code) @m.xdut.xidac.xcasc_a.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsqlaw.xmr.msky130_fd_pr__nfet_01v8_lvt[id]
 dc vcode 0 63 1
-let io_at = @m.xdut.xtmux.xdio.msky130_fd_pr__nfet_01v8_lvt[id]
+let io_at = abs(@m.xdut.xidac.xcasc_a.msky130_fd_pr__pfet_01v8_lvt[id])
 let icm_at = @m.xdut.xsqlaw.xmr.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * laws against iu taken from code 12

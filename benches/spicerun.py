@@ -121,30 +121,43 @@ def cell_error(name, vcode, fine=8, i2=10e-6, temp=None, vdd=None):
     return one(found, "iout", name) - (1e-6 * i2) ** 0.5
 
 
-def law_zero(path, io=1e-6, threshold=0.01):
-    """I2 at which the cell's output first reaches threshold x I1 on the triangle's rising slope."""
+def law_zero(path, io=1e-6, threshold=0.01, slope="rising"):
+    """I2 at which the cell's output reaches threshold x I1 on one slope of the triangle.
+
+    On the rising slope it is the first point that reaches it, on the falling slope the
+    last one before the output drops below it."""
     data = [tuple(map(float, line.split())) for line in Path(path).read_text().splitlines()[1:] if line.strip()]
     if not data:
         raise SimulationError(f"{path}: no triangle points")
     peak = max(range(len(data)), key=lambda index: data[index][1])
-    for _, i2, error in data[:peak + 1]:
+    if slope == "rising":
+        points = data[:peak + 1]
+    elif slope == "falling":
+        points = data[peak:][::-1]
+    else:
+        raise ValueError(f"slope {slope!r}")
+    for _, i2, error in points:
         if error + (io * i2) ** 0.5 >= threshold * io:
             return i2
-    raise SimulationError(f"{path}: the output never reached {threshold * io:g} A")
+    raise SimulationError(f"{path}: the output never reached {threshold * io:g} A on the {slope} slope")
+
+
+# the one-way output leaves its clamp near I2 = 0 with a lag that follows the slope, so the
+# triangle runs a thousand times slower below 50 nA than above it (10 nA/ms against 10 uA/ms);
+# dc points cost about 1.5 s each in test mode and serve no better
+TRIANGLE = "pwl(0 0 5m 50n 6m 10u 7m 50n 12m 0)"
 
 
 def triangle_error(name, vcode, fine=8, temp=None, vdd=None):
-    """Largest |I(tio) - sqrt(I1 I2)| with I1 = 1 uA and I2 a 0 to 10 uA triangle.
+    """Largest |I(tio) - sqrt(I1 I2)| with I1 = 1 uA and I2 a 0 to 10 uA triangle, static at its low end.
 
     The run folder also gets triangle_<name>.txt for the datasheet: time, i2 and the signed
     cell_error I(tio) - sqrt(I1 I2), in s and A, at the transient's own time points."""
-    # a 2 ms period, 1 ms a slope, so the lag of the one-way output near I2 = 0 stays under 0.01 uA
-    analysis = ("tran 0.5u 2m 0 1u\n"
+    analysis = ("tran 1u 12m 0 2u\n"
                 "let error = abs(-i(vtio) - sqrt(1e-6*abs(i(vti2))))\n"
                 "let worst = maximum(error)\nprint worst\n"
                 "let i2 = abs(i(vti2))\n"
                 "let cell_error = -i(vtio) - sqrt(1e-6*i2)\n"
                 f"set wr_singlescale\nset wr_vecnames\nwrdata triangle_{name}.txt i2 cell_error")
-    source = "pwl(0 0 1m 10u 2m 0)"
-    found = run(name, TEST_MODE.format(i2=source, fine=fine, vcode=vcode, analysis=analysis), temp=temp, vdd=vdd)
+    found = run(name, TEST_MODE.format(i2=TRIANGLE, fine=fine, vcode=vcode, analysis=analysis), temp=temp, vdd=vdd)
     return one(found, "worst", name)

@@ -16,7 +16,7 @@ xcell mid cell on onb vdd vss tmux_tg
 xclamp mid onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends tmux_tee
 
-.subckt tmux vdd vss tm io_dac ix_conv oa_int ti1 ti2 tio io_cell ix_cell o_cell
+.subckt tmux vdd vss tm itrim iin ix_conv oa_int ti1 ti2 tio ix_cell o_cell
 * tm buffer
 xin tmn tm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xip tmn tm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -24,25 +24,27 @@ xbn tmp tmn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 p
 xbp tmp tmn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * normal paths
-xsio io_dac io_cell tmn tmp vdd vss tmux_tg
+xsin itrim iin tmn tmp vdd vss tmux_tg
 xsix ix_conv ix_cell tmn tmp vdd vss tmux_tg
 xso o_cell oa_int tmn tmp vdd vss tmux_tg
 
 * test paths
-xtio ti1 io_cell tmp tmn vdd vss tmux_tee
+* ti1 feeds the trimdac input in place of the bias copy. at fine 8 and tune 12 the dacs copy
+* it 1:1 into io of every cell and into isk, so io and its sink come from the tester's one current
+xtin ti1 iin tmp tmn vdd vss tmux_tee
 xtix ti2 ix_cell tmp tmn vdd vss tmux_tee
 xto tio o_cell tmp tmn vdd vss tmux_tee
 
-* parking for the idac and converter outputs in test mode
-xpio io_dac pio tmp tmn vdd vss tmux_tg
+* parking for the bias and converter outputs in test mode
+xpin itrim pin tmp tmn vdd vss tmux_tg
 xpix ix_conv pix tmp tmn vdd vss tmux_tg
-* long and narrow so about 1 uA of io holds io_dac near 0.9 V
-xdio pio pio vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* long and narrow so the 1 uA bias copy sits near its normal level, about 0.9 V
+xdin pin pin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * about the ix diode of the cell at half its width
 xdix pix pix vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=2 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * estimated wire load
-cw_io_cell io_cell vss 5f
+cw_iin iin vss 5f
 cw_ix_cell ix_cell vss 5f
 cw_o_cell o_cell vss 5f
 .ends tmux

@@ -57,7 +57,8 @@ op
 let io = i(vioa)
 let icm = i(vicm)
 let iz = i(vioz)
-print io icm iz
+let isk = i(visk)
+print io icm iz isk
 {taps}
 .endc
 """
@@ -65,7 +66,7 @@ print io icm iz
 
 def run_dacs(run):
     settings = [(12, fine) for fine in DAC_FINE] + [(tune, 8) for tune in DAC_TUNE if tune != 12]
-    result = {"settings": settings, "io": [], "icm": [], "iz": []}
+    result = {"settings": settings, "io": [], "icm": [], "iz": [], "isk": []}
     for index, (tune, fine) in enumerate(settings):
         taps = ""
         if index == 0:
@@ -73,7 +74,7 @@ def run_dacs(run):
             taps += "\nprint " + " ".join(f"tap{code}" for code in range(32))
         name = f"model_dac_{tune}_{fine}"
         found = run(name, DAC_DECK.format(pins=code_pins(tune, fine, 0), taps=taps))
-        for key in ("io", "icm", "iz"):
+        for key in ("io", "icm", "iz", "isk"):
             if key not in found:
                 raise RuntimeError(f"{name} printed no {key}")
             result[key].append(found[key][-1])
@@ -119,7 +120,7 @@ save i(vix) i(vaoa) i(vaob) i(vaobq) i(vaoc)
 CELL_SWEEP = """alter iioa dc={io}
 alter iiob dc={io}
 alter iioc dc={io}
-alter iisk dc={io}
+alter iisk dc={isk}
 alter vvc dc={vc}
 alter fixs gain={scale}
 tran {step} {ramp} 0 {step}
@@ -137,15 +138,15 @@ IX_RAMP = 1e-3
 IX_TOP = 12e-6
 
 
-def run_cells(run, folder, io_list, vc_list, v1, v2, tag="model_cells"):
-    """One-way output of each cell against ix at every io and vc of the lists."""
+def run_cells(run, folder, io_list, vc_list, v1, v2, sink_offset=0.0, tag="model_cells"):
+    """One-way output of each cell against ix at every io and vc of the lists, the sink reference sink_offset below io."""
     # ix reaches 12 io, or the 12 uA past the test triangle's top, so low codes keep their resolution
     sweeps = []
     step = IX_RAMP / (IX_POINTS - 1)
     for i, io in enumerate(io_list):
         top = min(IX_TOP, 12 * io)
         for j, vc in enumerate(vc_list):
-            sweeps.append(CELL_SWEEP.format(io=f"{io:.6e}", vc=f"{vc:.6f}", step=f"{step:.6e}", ramp=f"{IX_RAMP:.6e}",
+            sweeps.append(CELL_SWEEP.format(io=f"{io:.6e}", isk=f"{io - sink_offset:.6e}", vc=f"{vc:.6f}", step=f"{step:.6e}", ramp=f"{IX_RAMP:.6e}",
                                             scale=f"{top / IX_TOP:.6e}", file=f"{tag}_{i}_{j}.txt"))
     run(tag, CELL_DECK.format(v1=f"{v1:.6f}", v2=f"{v2:.6f}", ramp=f"{IX_RAMP:.6e}", top=f"{IX_TOP:.6e}",
                               sweeps="".join(sweeps)))
@@ -169,7 +170,7 @@ PATHS_DECK = """vvdd vdd 0 {{vdd}}
 iref iref 0 1u
 {pins}
 xbias vdd 0 iref vbp itrim bias
-xtrimdac vdd 0 itrim iu f3 f2 f1 f0 trimdac
+xtrimdac vdd 0 iin iu f3 f2 f1 f0 trimdac
 xidac vdd 0 iu t5 t4 t3 t2 t1 t0 ioa_d iob ioc isk vcm_d ioz idac
 vaioa ioa_d ioa 0
 vaicm vcm_d vcm 0
@@ -179,12 +180,12 @@ vaixa ixa_s ixa 0
 vaixb ixb_s ixb 0
 vaixc ixc_s ixc 0
 vtm tm 0 0
-xtmux vdd 0 tm ioa ixa oa_t ti1 ti2 tio io_a ix_a o_a tmux
+xtmux vdd 0 tm itrim iin ixa oa_t ti1 ti2 tio ix_a o_a tmux
 rti1 ti1 0 1g
 rti2 ti2 0 1g
 rtio tio 0 1g
 vaoa oa_t oa 0
-xgm_core vdd 0 vc isk vcp io_a ix_a o_a iob ixb ob_c obq_c ioc ixc oc_c gm_core
+xgm_core vdd 0 vc isk vcp ioa ix_a o_a iob ixb ob_c obq_c ioc ixc oc_c gm_core
 vaob ob_c v1 0
 vaobq obq_c v2 0
 vaoc oc_c oc 0

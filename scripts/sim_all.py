@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """usage: sim_all.py CONFIG CORNER BENCH..."""
+import os
 import re
 import subprocess
 import sys
@@ -17,34 +18,31 @@ def table_rows(folder):
 
 
 def main(config, corner, benches):
-    name = Path(config).stem
-    header, rows, missed, broken = None, [], [], []
-    for bench in benches:
-        done = subprocess.run(["signoff", "sim", config, bench, "--corner", corner], capture_output=True, text=True)
-        output = done.stdout + done.stderr
-        print(output, end="", flush=True)
+    # every bench in one call, one ngspice run a core
+    folder = Path("build/signoff") / f"{Path(config).stem}.sim"
+    cores = len(os.sched_getaffinity(0))
+    command = ["signoff", "sim", config, *benches, "--corner", corner, "-j", str(cores), "--out", str(folder)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    print(output, end="", flush=True)
 
-        bench_header, bench_rows = table_rows(Path("build/signoff") / f"{name}.sim.{bench}")
-        header = header or bench_header
-
-        # the table lists the rows in the order that signoff printed them, and marks stretch rows
-        judged = [match for match in map(ROW.match, output.splitlines()) if match]
-        for match, row in zip(judged, bench_rows):
-            rows.append("| " + match[1] + " |" + row.split("|", 2)[2])
-            if match[2] == "missed" and "(stretch)" not in row:
-                missed.append(f"{match[1]} ({bench})")
-        if done.returncode and not any(m.endswith(f"({bench})") for m in missed):
-            broken.append(f"{bench} (signoff sim exit {done.returncode})")
+    # signoff prints its row lines in the order of its table, which marks stretch rows
+    header, rows = table_rows(folder)
+    judged = [match for match in map(ROW.match, output.splitlines()) if match]
+    if len(judged) != len(rows):
+        print(f"signoff printed {len(judged)} rows and its table holds {len(rows)}; the table is not shown")
+        return 1
+    missed = [match[1] for match, row in zip(judged, rows) if match[2] == "missed" and "(stretch)" not in row]
 
     print()
     if header:
-        print("\n".join(header + rows))
+        print("\n".join(header + ["| " + match[1] + " |" + row.split("|", 2)[2] for match, row in zip(judged, rows)]))
     print()
     if missed:
         print("missed rows at " + corner + ": " + ", ".join(missed))
-    if broken:
-        print("benches that did not run: " + ", ".join(broken))
-    return 1 if missed or broken else 0
+    if done.returncode and not missed:
+        print(f"signoff sim exit {done.returncode}")
+    return 1 if missed or done.returncode else 0
 
 
 if __name__ == "__main__":

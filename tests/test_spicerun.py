@@ -55,12 +55,15 @@ def test_run_needs_the_sign_off_environment(monkeypatch):
         spicerun.run("missing", "")
 
 
-def triangle_file(path, zero, io=1e-6):
-    """A triangle whose cell reads zero below I2 = zero and sqrt(I1 (I2 - zero)) above it."""
+def triangle_file(path, zero, io=1e-6, falling_zero=None):
+    """A triangle whose cell reads zero below I2 = zero and sqrt(I1 (I2 - zero)) above it.
+
+    falling_zero, where given, is the zero on the way back down."""
     lines = [" time i2 cell_error"]
     for step in range(201):
         i2 = 10e-6 * (step if step <= 100 else 200 - step) / 100
-        output = (io * (i2 - zero)) ** 0.5 if i2 > zero else 0.0
+        here = zero if step <= 100 or falling_zero is None else falling_zero
+        output = (io * (i2 - here)) ** 0.5 if i2 > here else 0.0
         lines.append(f" {step * 1e-5:.6e} {i2:.6e} {output - (io * i2) ** 0.5:.6e}")
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -81,6 +84,20 @@ def test_law_zero_reads_the_rising_slope_only(tmp_path):
     assert spicerun.law_zero(path) == pytest.approx(0.3e-6)
 
 
+def test_law_zero_on_each_slope_in_both_orders(tmp_path):
+    early = triangle_file(tmp_path / "early.txt", 0.25e-6, falling_zero=0.55e-6)
+    assert spicerun.law_zero(early) == pytest.approx(0.3e-6)
+    assert spicerun.law_zero(early, slope="falling") == pytest.approx(0.6e-6)
+    late = triangle_file(tmp_path / "late.txt", 0.55e-6, falling_zero=0.25e-6)
+    assert spicerun.law_zero(late) == pytest.approx(0.6e-6)
+    assert spicerun.law_zero(late, slope="falling") == pytest.approx(0.3e-6)
+
+
+def test_law_zero_rejects_an_unknown_slope(tmp_path):
+    with pytest.raises(ValueError):
+        spicerun.law_zero(triangle_file(tmp_path / "a.txt", 0.25e-6), slope="both")
+
+
 def test_law_zero_fails_on_empty_garbled_or_dead_output(tmp_path):
     (tmp_path / "empty.txt").write_text(" time i2 cell_error\n")
     with pytest.raises(spicerun.SimulationError):
@@ -90,5 +107,7 @@ def test_law_zero_fails_on_empty_garbled_or_dead_output(tmp_path):
         spicerun.law_zero(tmp_path / "garbled.txt")
     with pytest.raises(spicerun.SimulationError):
         spicerun.law_zero(triangle_file(tmp_path / "dead.txt", 20e-6))
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.law_zero(triangle_file(tmp_path / "dead.txt", 20e-6), slope="falling")
     with pytest.raises(FileNotFoundError):
         spicerun.law_zero(tmp_path / "missing.txt")
