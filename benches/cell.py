@@ -31,6 +31,8 @@ falling = spicerun.law_zero(triangle, slope="falling")
 print(f"ix0_na = {rising * 1e9:.6g}")
 print(f"ix0_fall_na = {falling * 1e9:.6g}")
 print(f"ix0_split_na = {abs(rising - falling) * 1e9:.6g}")
+print("* largest difference of the outputs on the two slopes at equal I2 below 50 nA")
+print(f"slope_gap_na = {spicerun.slope_gap(triangle) * 1e9:.6g}")
 
 # production code: searched at 27 C and 1.80 V on this process, then held at the corner
 if float(os.environ["SIGNOFF_TEMP"]) == 27 and float(os.environ["SIGNOFF_VDD"]) == 1.80:

@@ -142,6 +142,25 @@ def law_zero(path, io=1e-6, threshold=0.01, slope="rising"):
     raise SimulationError(f"{path}: the output never reached {threshold * io:g} A on the {slope} slope")
 
 
+def slope_gap(path, io=1e-6, below=50e-9):
+    """Largest difference between the cell's outputs on the falling and the rising slope at equal I2 below below."""
+    data = [tuple(map(float, line.split())) for line in Path(path).read_text().splitlines()[1:] if line.strip()]
+    peak = max(range(len(data)), key=lambda index: data[index][1]) if data else 0
+    rising = [(i2, error + (io * i2) ** 0.5) for _, i2, error in data[:peak + 1] if i2 <= below]
+    falling = [(i2, error + (io * i2) ** 0.5) for _, i2, error in data[peak:] if i2 <= below]
+    if len(rising) < 2 or not falling:
+        raise SimulationError(f"{path}: no triangle points below {below:g} A on both slopes")
+    gap = 0.0
+    for i2, output in falling:
+        # the rising output at this I2, by linear interpolation
+        upper = next((n for n, (x, _) in enumerate(rising) if x >= i2), len(rising) - 1)
+        lower = max(upper - 1, 0)
+        (x0, y0), (x1, y1) = rising[lower], rising[upper]
+        there = y0 if x1 == x0 else y0 + (y1 - y0) * (i2 - x0) / (x1 - x0)
+        gap = max(gap, abs(output - there))
+    return gap
+
+
 # the one-way output leaves its clamp near I2 = 0 with a lag that follows the slope, so the
 # triangle runs a thousand times slower below 50 nA than above it (10 nA/ms against 10 uA/ms);
 # dc points cost about 1.5 s each in test mode and serve no better

@@ -98,6 +98,26 @@ def test_law_zero_rejects_an_unknown_slope(tmp_path):
         spicerun.law_zero(triangle_file(tmp_path / "a.txt", 0.25e-6), slope="both")
 
 
+def test_slope_gap_known_answer_in_both_orders(tmp_path):
+    # the helper's triangle steps by 0.1 uA, so the window reaches its first step above zero
+    window = 0.1e-6
+    assert spicerun.slope_gap(triangle_file(tmp_path / "a.txt", 0.25e-6, falling_zero=0.55e-6), below=window) == 0.0
+    # a zero that moves by 20 nA: at I2 = 0.1 uA the outputs are sqrt(1 uA x 0.1 uA) and sqrt(1 uA x 0.08 uA)
+    early = triangle_file(tmp_path / "early.txt", 0.0, falling_zero=0.02e-6)
+    late = triangle_file(tmp_path / "late.txt", 0.02e-6, falling_zero=0.0)
+    gap = (1e-6 * 0.1e-6) ** 0.5 - (1e-6 * 0.08e-6) ** 0.5
+    assert spicerun.slope_gap(early, below=window) == pytest.approx(gap, rel=1e-6)
+    assert spicerun.slope_gap(late, below=window) == pytest.approx(gap, rel=1e-6)
+
+
+def test_slope_gap_fails_without_low_points(tmp_path):
+    (tmp_path / "empty.txt").write_text(" time i2 cell_error\n")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.slope_gap(tmp_path / "empty.txt")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.slope_gap(triangle_file(tmp_path / "a.txt", 0.0), below=1e-12)
+
+
 def test_law_zero_fails_on_empty_garbled_or_dead_output(tmp_path):
     (tmp_path / "empty.txt").write_text(" time i2 cell_error\n")
     with pytest.raises(spicerun.SimulationError):

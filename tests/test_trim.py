@@ -159,6 +159,14 @@ def test_plant_optimum(spec):
         assert item.value == Plant(spec)(item.kind, item.vc, item.fine)
 
 
+@pytest.mark.parametrize("spec", PLANTS, ids=[spec["name"] for spec in PLANTS])
+def test_cell_error_read_at_mid_scale_fine_only(spec):
+    # in test mode the tester's I1 reaches the cell 1:1 only at fine 8
+    plant = Plant(spec)
+    run_trim(plant, cell_error_slope=slope_of(spec))
+    assert {fine for kind, _, fine in plant.calls if kind == "cell_error"} == {FINE_MID}
+
+
 # ties
 
 @pytest.mark.parametrize("case", TIES, ids=[case["name"] for case in TIES])
