@@ -15,14 +15,14 @@ tomsqrtlowpass is a tunable second-order low-pass filter built in the square-roo
  iref -> [bias] -> [trimdac: Iu] -> [idac: Io = (tune + 2) Iu to cells A, B, C, their sink reference and the servo]
                                     [idac: Icm = (tune + 1.5) Iu / 2, held at 20 Iu from code 38] -> [sqlaw: replica] -> vcm
  vc4..vc0 -> [vcdac] -> Vc (triode control device of every geometric-mean cell)
- tm -> [tmux]: cell A to ti1, ti2 and tio; [servo] held
+ tm -> [tmux]: ti1 in place of the bias copy at the trimdac input, cell A's ix from ti2 and its output to tio; [servo] held
 ```
 
 Three square-law converters turn the input and the two state voltages into currents Ix = beta (Vx - VT)^2, with beta near 19 uA/V^2 (nfet_01v8_lvt w=2 l=10, sqlaw_beta block bench, schematic). Each geometric-mean cell returns sqrt(Io Ix) = g (Vx - VT), so the integrators see g (U - V2) and g (V1 - VT) - (g/Q)(V2 - VT), with g = sqrt(Io beta). The cutoff therefore follows sqrt(Io), and Io is set by the tuning code and the fine trim. At code 0 the cells run in weak inversion (inversion coefficient near 0.6), at code 12 near 3.5 and at code 63 near 20 (doc/headroom.rst).
 
 ## Geometric-mean cell
 
-Each cell stacks a diode carrying Io on a diode carrying Ix, and an output stack at twice their beta carries I3 = (Io + Ix)/2 + sqrt(Io Ix). The stack devices are nfet_01v8_lvt units of w=1 l=2, so that the half copies match by count. The upper devices sit in isolated p-wells with their bodies on their sources, and each is self-cascoded by a wide, short device on io, so that the input stack's upper device and xm3 see the same drain voltage. Io is taken out again at the middle node, so the lower diode carries Ix alone. A half-size copy of that diode removes Ix/2, and a half-size copy of the Io sink removes Io/2, from a PMOS copy of I3 whose both sides are cascoded on vcp. vcp is made in gm_core from an Io replica into a long pfet_01v8_lvt diode, so it follows both the code and the supply, and it also biases the PMOS copies of sqlaw and integ. The difference flows into an NMOS diode, which can only sink, so a negative difference reads zero, and its copies to the integrators are cascoded on vcn. A triode nfet_01v8_lvt under the Ix diode (and one under its half copy) is gated by Vc. Its drop grows with Ix and cancels the loop's deficit at high current, which is the short-channel error that the paper's control device removes.
+Each cell stacks a diode carrying Io on a diode carrying Ix, and an output stack at twice their beta carries I3 = (Io + Ix)/2 + sqrt(Io Ix). The stack devices are nfet_01v8_lvt units of w=1 l=2, so that the half copies match by count. The upper devices sit in isolated p-wells with their bodies on their sources, and each is self-cascoded by a wide, short device on io, so that the input stack's upper device and xm3 see the same drain voltage. Io is taken out again at the middle node by a copy of the sink reference isk, so the lower diode carries Ix alone. The idac holds isk a fixed 6 nA below Io (a long device on its 2 Iu bias line), so every cell sees Ix + 6 nA and its law's zero lies below Ix = 0. At code 0 the offset is about 4% of Io, at code 12 0.6%. A half-size copy of that diode removes Ix/2, and a half-size copy of the Io sink removes Io/2, from a PMOS copy of I3 whose both sides are cascoded on vcp. vcp is made in gm_core from an Io replica into a long pfet_01v8_lvt diode, so it follows both the code and the supply, and it also biases the PMOS copies of sqlaw and integ. The difference flows into an NMOS diode, which can only sink, so a negative difference reads zero, and its copies to the integrators are cascoded on vcn. A triode nfet_01v8_lvt under the Ix diode (and one under its half copy) is gated by Vc. Its drop grows with Ix and cancels the loop's deficit at high current, which is the short-channel error that the paper's control device removes.
 
 The three cells and their mirrors are drawn as one core by layout/gm_core.py (KLayout, run with `make layout`), interleaved so that each mirror is common-centroid, with dummies at the row ends and one guard ring. Every bench simulates gm_core from that layout's extraction (parasitic capacitance); the other blocks are schematic.
 
@@ -48,15 +48,16 @@ The cells' outputs are differences of currents two to three times their own size
 | tune5..tune0 | input | tuning code, Io = (tune + 2) Iu |
 | fine3..fine0 | input | fine trim, Iu = Iu,nom (0.70 + 0.04 fine), Iu,nom = 70 nA; mid scale 8 gives Io = 1.00 uA at code 12 |
 | vc4..vc0 | input | Vc string code, 0.565 V (code 0) to 0.703 V (code 23) in 6 mV steps, 0.727 V (code 25) and 1.015 V (code 31) at typical (vcdac_dc block bench, schematic); mid scale 16 |
-| tm | input | test mode: cell A leaves the filter and connects to ti1, ti2 and tio; the servo is held |
-| ti1, ti2 | input | test currents I1 and I2 pushed into cell A |
+| tm | input | test mode: cell A's ix and output leave the filter for ti2 and tio, ti1 replaces the bias copy at the trimdac input, and the servo is held |
+| ti1 | input | test current I1, pushed in; at tuning code 12 and fine code 8 the dacs copy it 1:1 into every cell's Io and the sink reference, so I1 and the current taken out again come from one source |
+| ti2 | input | test current I2, pushed into cell A's ix node |
 | tio | output | cell A's output current, sunk from the tester, which holds the pin at 0.9 V |
 
 SPICE port order of `tomsqrtlowpass` (cells/tomsqrtlowpass.spice): vdd vss in out vcm iref tune5 .. tune0 fine3 .. fine0 vc4 .. vc0 tm ti1 ti2 tio.
 
 ## Production trim
 
-The trim runs at 27 C and 1.80 V from a measurement function (trim/, `run_trim`). It first bisects the Vc code for the sign change of the cell error in test mode, with I1 = 1 uA, I2 = 10 uA and tio at 0.9 V, then takes the neighbour with the smaller error. With that code held it bisects the fine code for a 1.0 MHz cutoff at tuning code 12. Ties go to the lower code. A reading that is not a finite number, lies outside its plausible range or has the wrong slope stops the trim with no code. The trim bench (benches/trim_bench.py) runs this search on the simulated macro. The cell bench then runs the whole test triangle, I2 from 0 to 10 uA and back with a 2 ms period (1 ms a slope), slowly enough that its figure is the cell's static accuracy.
+The trim runs at 27 C and 1.80 V from a measurement function (trim/, `run_trim`). It first bisects the Vc code for the sign change of the cell error in test mode, with tuning code 12, fine code 8, I1 = 1 uA on ti1, I2 = 10 uA on ti2 and tio at 0.9 V, then takes the neighbour with the smaller error. With that code held it bisects the fine code for a 1.0 MHz cutoff at tuning code 12. Ties go to the lower code. A reading that is not a finite number, lies outside its plausible range or has the wrong slope stops the trim with no code. The trim bench (benches/trim_bench.py) runs this search on the simulated macro. The cell bench then runs the whole test triangle, I2 from 0 to 10 uA and back in 12 ms: 5 ms from 0 to 50 nA, 1 ms from 50 nA to 10 uA, and the same way down. The one-way output leaves its clamp near I2 = 0 with a lag that follows the slope, so the triangle is slow there. The bench prints the law's zero on both slopes and the largest gap between the two slopes' outputs below 50 nA, and row cell_static holds the two zeros within 1 nA, so the figure is the cell's static error. The same bench runs on 30 mismatch samples at typical (rows cell_error_samples and cell_vc_samples).
 
 ## Model
 
@@ -108,7 +109,7 @@ The project needs ngspice (45 here), Python 3.11 with pytest, NumPy and matplotl
 
 | command | what it does |
 |---|---|
-| `make` | draws the core, then runs every bench at tt_027C_1v80 with `signoff sim`, prints the whole table, and fails naming the missed rows |
+| `make` | draws the core, then runs every bench at tt_027C_1v80 in one `signoff sim` call on every core, prints the whole table, and fails naming the missed rows |
 | `make layout` | draws gm_core into build/layout/gm_core.gds and writes doc/gm_core_layout.png |
 | `make test` | draws the core, runs pytest, then `signoff run signoff/gm_core.toml` and `signoff run signoff/tomsqrtlowpass.toml` |
 | `make blocks` | runs the block testbenches in benches/blocks/ at typical with scripts/blocksim |
