@@ -62,5 +62,5 @@ falling one, while a DC sweep put the zero at 13.0 nA. DC points of the whole
 macro in test mode cost about 1.5 s each, so the triangle now runs a thousand
 times slower below 50 nA (5 ms from 0 to 50 nA, 1 ms from 50 nA to 10 uA, and
 back the same way). In the cell bench at tt the two zeros then agree within
-0.02 nA (ix0_na 1.165 and ix0_fall_na 1.150, present core, schematic run of
-signoff sim on commit 5a0c75c).
+0.02 nA (ix0_na 1.165 and ix0_fall_na 1.150, the landed core extracted, other blocks schematic,
+`signoff sim` of the cell bench on commit 5a0c75c).
