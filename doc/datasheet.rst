@@ -66,9 +66,12 @@ Pins
    * - tm
      - input
      - test mode
-   * - ti1, ti2
+   * - ti1
      - input
-     - test currents I1 and I2 pushed into cell A in test mode
+     - test current I1, pushed in; in test mode it replaces the bias copy at the trimdac's input
+   * - ti2
+     - input
+     - test current I2, pushed into cell A's Ix input in test mode
    * - tio
      - output
      - cell A's output current in test mode, sunk from the tester, which holds the pin at 0.9 V
@@ -123,7 +126,7 @@ Production trim
 
 The trim is the Python routine ``trim.run_trim``, given a function measure(kind, vc, fine) that returns the signed cell error in amperes (kind "cell_error") or the cutoff at tuning code 12 in hertz (kind "cutoff"). It runs at 27 C and 1.80 V.
 
-1. Assert tm and push I1 = 1 uA into ti1 and I2 = 10 uA into ti2, with tio held at 0.9 V. The signed cell error is I(tio) - sqrt(I1 I2).
+1. Set the tuning code to 12 and the fine code to 8, assert tm, and push I1 = 1 uA into ti1 and I2 = 10 uA into ti2, with tio held at 0.9 V. The signed cell error is I(tio) - sqrt(I1 I2).
 2. Bisect the Vc code over 0 to 31 for the sign change of the cell error, then take the neighbour with the smaller error. The error falls as Vc rises.
 3. Release tm, hold that Vc code, and set the tuning code to 12.
 4. Bisect the fine code over 0 to 15 for a 1.0 MHz cutoff, then take the neighbour with the smaller distance to 1.0 MHz.
@@ -182,7 +185,7 @@ The offset share is not a prediction, and neither is the spread of the trimmed c
 Start-up and test mode
 ----------------------
 
-After the supply ramp the filter settles from its own operating point within the start-up row's time. The servo is held at zero correction until a delay of about 28 us after the ramp, and about 35 us after tm falls, has passed (servo_hold block bench, schematic), and then removes the part's offset with a time constant near 60 us at code 12 (servo_loop block bench, schematic). With tm asserted, cell A leaves the filter and connects to ti1, ti2 and tio, and the servo is held.
+After the supply ramp the filter settles from its own operating point within the start-up row's time. The servo is held at zero correction until a delay of about 28 us after the ramp, and about 35 us after tm falls, has passed (servo_hold block bench, schematic), and then removes the part's offset with a time constant near 60 us at code 12 (servo_loop block bench, schematic). With tm asserted, cell A's Ix input and output leave the filter for ti2 and tio, ti1 takes the place of the bias block's 1 uA copy at the trimdac's input, and the servo is held. At tuning code 12 and fine code 8 the dacs copy ti1 1:1 into the Io of every cell and into the sink reference, so I1 and the current that each cell takes out again come from the tester's one current. At other codes the cells' Io is I1 scaled by (tune + 2)/14 and (0.70 + 0.04 fine)/1.02. With tm asserted and nothing on ti1 every dac output is zero, and on leaving test mode the dacs start again from the bias copy, as at power-up.
 
 Model
 -----

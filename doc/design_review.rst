@@ -430,3 +430,61 @@ The Vc string on an lvt diode reference, the converters at nfet_01v8_lvt w=2 l=1
      - None needed: the trim bench passes 27 C and 1.80 V to every measurement
      - trim bench
      - Confirmed by reading benches/trim_bench.py
+
+Review of the test-mode and sink change
+---------------------------------------
+
+The change that feeds the trimdac from ti1 in test mode, holds the sink reference below io by a fixed current, cascodes each cell's io sink copy and makes the cell bench's triangle static was reviewed once by reading and hand calculation, by a reviewer that had no part in it and had only the specification, the plan and a description of the change. The description proposed a 6 nA offset; findings and results below are on the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 16 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R26
+     - The 6 nA offset was sized on runs in which the uncascoded sink copy already left about 30 nA more in the bottom diode at I2 = 0; with the copy cascoded the zero moves up and the low end grows to about 0.18 uA (tt)
+     - serious
+     - The offset is chosen again with the cascode in, from a sweep of the offset in the cell_low block bench
+     - cell_low block bench at the three corners, cell bench
+     - RESULT_R26
+   * - R27
+     - In test mode cell A's io comes from the idac's ioa output, whose compliance at ss_000C_1v71 with I2 = 10 uA may be 10 to 110 mV short of the 50 mV margin
+     - moderate
+     - Checked in the macro's test-mode bench, which prints io against I2
+     - test_balance block bench at ss_000C_1v71
+     - RESULT_R27
+   * - R28
+     - At ff_070C_1v89 and I2 = 0 the ix node sits 0.19 to 0.25 V above vss, which may leave the new cascode on xmsm without saturation margin, so the copy moves by about 5 nA over the low end
+     - moderate
+     - The cascode's bias and the copy's drift are measured at the low end at ff
+     - cell_sink block bench at ff_070C_1v89
+     - RESULT_R28
+   * - R29
+     - A fixed cascode gate cannot hold xmsm's drain near 0.1 V over Io of 0.094 to 5.9 uA
+     - moderate
+     - RESULT_FIX_R29
+     - headroom table, cell_sink block bench
+     - RESULT_R29
+   * - R30
+     - Row cell_static reads the zero on both slopes, but a cell whose zero lies below Ix = 0 has no zero in the triangle, so the row would read zero trivially
+     - moderate
+     - The cell bench also prints slope_gap_na, the largest difference between the two slopes' outputs at equal I2 below 50 nA; the row keeps the zeros
+     - cell bench, pytest cases for slope_gap with a known answer in both orders and a missing input
+     - RESULT_R30
+   * - R31
+     - The cell error depends on the fine code in test mode, so a Vc search read at another fine code would pick a wrong code
+     - minor
+     - None needed in the trim, which reads the cell error at fine 8 only; a pytest now holds that for every synthetic plant, and the datasheet states the codes
+     - tests/test_trim.py
+     - Passes
+   * - R32
+     - The model must carry the offset, or its code 0 cutoff moves by about 3.5%
+     - minor
+     - The model's cell grid feeds isk at io less the offset that the dac run measures at mid-scale fine
+     - model bench (model_agreement)
+     - RESULT_R32
