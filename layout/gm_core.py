@@ -178,24 +178,40 @@ def vc_row():
 
 def sink_row():
     row = Row("sink", "n", order=("vss", "*", "isk"))
-    ix = {cell: net("ix", cell) for cell in CELLS}
-    y = {cell: net("y", cell) for cell in CELLS}
+    ms = {cell: net("ms", cell) for cell in CELLS}
+    sh = {cell: net("sh", cell) for cell in CELLS}
     unit = ["isk", "isk"]
     row.segment("b", [
-        tap("vss"),
-        strip(1, 2, ["vss", "vss"], ["vss"]),
-        strip(1, 2, ["vcp", "vss", "isk"], unit),
-        tap("vss"),
-        strip(1, 2, [ix["c"], "vss", ix["b"]], unit),
-        strip(1, 2, [ix["a"], "vss", y["a"]], unit),
-        strip(1, 2, ["vss", y["b"]], ["isk"]),
-        strip(1, 2, [y["c"], "vss", ix["a"]], unit),
-        strip(1, 2, [ix["b"], "vss", ix["c"]], unit),
-        tap("vss"),
-        strip(1, 2, ["isk", "vss", "vcp"], unit),
-        strip(1, 2, ["vss", "vss"], ["vss"]),
-        tap("vss"),
+        tap("vss", 3),
+        strip(3, 3, ["vss", "vss"], ["vss"]),
+        strip(3, 3, ["vcp", "vss", "sk"], unit),
+        tap("vss", 3),
+        strip(3, 3, [ms["c"], "vss", ms["b"]], unit),
+        strip(3, 3, [ms["a"], "vss", sh["a"]], unit),
+        strip(3, 3, ["vss", sh["b"]], ["isk"]),
+        strip(3, 3, [sh["c"], "vss", ms["a"]], unit),
+        strip(3, 3, [ms["b"], "vss", ms["c"]], unit),
+        tap("vss", 3),
+        strip(3, 3, ["sk", "vss", "vcp"], unit),
+        strip(3, 3, ["vss", "vss"], ["vss"]),
+        tap("vss", 3),
     ])
+    return row
+
+
+# cascodes of the sink copies, each under its own cell, the reference's at the row's left end
+def cascode_row():
+    row = Row("cascode", "n", order=("vss", "ms", "sh", "sk", "*", "vcs"))
+    for cell in CELLS:
+        ix, y, ms, sh = (net(name, cell) for name in ("ix", "y", "ms", "sh"))
+        row.segment(cell, [
+            tap("vss", 3),
+            strip(6, 4, [ix, ms, ix], ["vcs", "vcs"]),
+            strip(6, 4, [y, sh], ["vcs"]),
+            tap("vss", 3),
+        ])
+    row.left = [strip(6, 4, ["vss", "vss"], ["vss"]), strip(6, 4, ["isk", "sk", "isk"], ["vcs", "vcs"]), tap("vss", 3)]
+    row.right = [tap("vss", 3), strip(1, 2, ["vcs", "vss"], ["vcs"]), strip(6, 4, ["vss", "vss"], ["vss"])]
     return row
 
 
@@ -249,7 +265,8 @@ def pmos_row():
             tap("vdd"),
         ])
     row.left = [strip(8, 1, ["vdd", "vdd"], ["vdd"])]
-    row.right = [strip(1.5, 2, ["vcp", "vdd", "vcn"], ["vcp", "vcp"]), tap("vdd"), strip(8, 1, ["vdd", "vdd"], ["vdd"])]
+    row.right = [strip(1.5, 2, ["vcp", "vdd", "vcn"], ["vcp", "vcp"]), strip(1.5, 2, ["vdd", "vcs"], ["vcp"]), tap("vdd"),
+                 strip(8, 1, ["vdd", "vdd"], ["vdd"])]
     return row
 
 
@@ -416,7 +433,7 @@ def label(layer, text, x, y):
 
 
 def build():
-    rows = [vc_row(), sink_row(), stack_row(), pocket_row(), pmos_row(), output_row()]
+    rows = [vc_row(), sink_row(), cascode_row(), stack_row(), pocket_row(), pmos_row(), output_row()]
 
     # cell columns as wide as the widest cell segment of any row
     pitch = 0.0
@@ -456,7 +473,7 @@ def build():
     draw_verticals(rows, wires)
 
     # the p-channel well joins the pocket ring, which ties the deep n-well to vdd
-    pmos = rows[4]
+    pmos = next(row for row in rows if row.name == "pmos")
     rect("nwell", min(item["x1"] for item in pmos.items) - 0.18, wells[3] - 0.5,
          max(item["x2"] for item in pmos.items) + 0.18, diff_top(pmos) + 0.18)
 
