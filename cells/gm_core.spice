@@ -13,11 +13,12 @@ xmb1 ix ix nb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.
 xmb2 ix ix nb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * io leaves the middle node again, so the bottom device carries ix alone
-* the copy is cascoded on vcs so its drain sits where the reference's does, not on the ix node,
-* which falls to a few hundred mV at ix = 0. w=3 l=3 for a third of the first cut's mismatch
+* sink units of w/l = 1 so their vdsat fits under ms, which sits near 0.14 V
 xmsm1 ms nsk vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmsm2 ms nsk vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmsmk ix vcs ms vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* low-voltage cascode, so the sink's drain no longer follows ix; ix falls to 0.25 V at I2 = 0 at ff
+* l = 4 holds ms within 2 mV of sk over the triangle, w = 24 keeps its vgs low
+xmsmk ix vcs ms vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
 
 * output stack at twice the input beta
 xm3a x3 io n4 n4 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -46,9 +47,9 @@ xmcc y vcp z vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=9.28 pd=68
 
 * (io + ix)/2 taken from the same stack, one unit each
 xmh y ix nh vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* half copy of the sink, cascoded like xmsm
 xmsh sh nsk vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmshk y vcs sh vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* half of the sink cascode, so sh sits at sk
+xmshk y vcs sh vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 
 * one-way output: the diode at y can only sink, so a negative difference reads zero
 * cascoded on vcn, so o and oq copy y whatever their own level
@@ -68,20 +69,22 @@ xmoqk oq vcn oqd vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=2 ad=0.87 as=0.87 pd
 .ends gm_cell
 
 .subckt gm_core vdd vss vc isk vcp ioa ixa oa iob ixb ob obq ioc ixc oc
-* shared io sink reference, its drain held by the same cascode as the copies
+* shared io sink reference, its drain held at the copies' level by the same cascode
 xmsk1 sk isk vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmsk2 sk isk vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmskk isk vcs sk vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmskk isk vcs sk vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
 
 * cascode gates from an io replica, so they follow the code and the supply
 * vcp sits one long pmos vsg below vdd, about 0.1 V more than the cascodes need at io
+* replica units follow the sink unit, so vcp stays within 10 mV of its former level
 xrs1 vcp isk vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrs2 vcp isk vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 * vcn is one narrow nmos vgs above vss, the output cascodes' drain then sits near 0.1 V
 xrpc vcn vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xrn vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* vcs is one nmos vgs at io above vss, so the sink copies' drains sit near 0.1 V at every code
+* vcs sits about 0.14 V above the sink cascodes' vgs at io; vcn would put ms near 0.3 V,
+* above ix at I2 = 0
 xrps vcs vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xrns vcs vcs vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -206,11 +206,11 @@ def cascode_row():
         ix, y, ms, sh = (net(name, cell) for name in ("ix", "y", "ms", "sh"))
         row.segment(cell, [
             tap("vss", 3),
-            strip(6, 4, [ix, ms, ix], ["vcs", "vcs"]),
-            strip(6, 4, [y, sh], ["vcs"]),
+            strip(6, 4, [ix, ms, ix, ms, ix], ["vcs"] * 4),
+            strip(6, 4, [y, sh, y], ["vcs", "vcs"]),
             tap("vss", 3),
         ])
-    row.left = [strip(6, 4, ["vss", "vss"], ["vss"]), strip(6, 4, ["isk", "sk", "isk"], ["vcs", "vcs"]), tap("vss", 3)]
+    row.left = [strip(6, 4, ["vss", "vss"], ["vss"]), strip(6, 4, ["isk", "sk", "isk", "sk", "isk"], ["vcs"] * 4), tap("vss", 3)]
     row.right = [tap("vss", 3), strip(1, 2, ["vcs", "vss"], ["vcs"]), strip(6, 4, ["vss", "vss"], ["vss"])]
     return row
 
