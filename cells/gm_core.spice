@@ -19,6 +19,10 @@ xmsm2 ms nsk vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=3 nf=1 ad=0.87 as=0.87 pd
 * low-voltage cascode, so the sink's drain no longer follows ix; ix falls to 0.25 V at I2 = 0 at ff
 * l = 4 holds ms within 2 mV of sk over the triangle, w = 24 keeps its vgs low
 xmsmk ix vcs ms vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
+* about 3.5% of io pushed into ms, so the sink takes that much less out of ix and the law's zero,
+* near 0.035 io at io = 1 uA, lies below ix = 0. into ms rather than onto isk, so the half copy
+* xmsh still takes io/2 and the output is not lifted by half the offset
+xmoff ms vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=14 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output stack at twice the input beta
 xm3a x3 io n4 n4 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -228,10 +228,6 @@ xs_bit0 sum_s gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58
 * the gate below the amplifier's ceiling at 0.1 uA and ff 70 C
 xcasc_s ios casc_s sum_s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xamp_s vdd vss ref_drain sum_s casc_s bias_n idac_amp
-* the sink reference runs a fixed 36 nA (half an iu) below io, so every cell sees that much more ix
-* and the law's zero of its stack, near 0.035 io at io = 1 uA once the sink copy is cascoded, lies
-* below ix = 0. same l as the diode, so the 1:4 width ratio holds at every corner
-xsk_offset ios bias_n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ioz, fixed 2 units and binary 32 to 1
 xz_fix sum_z iu vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8

@@ -1,10 +1,11 @@
 * gm_core cell a near ix = 0 and over 0 to 10 uA, io = 1 uA
 * vcv of 0 runs both sweeps at vc_zero, where the error at 10 uA crosses zero
-.param vcv=0
+* offset moves the sink reference below io; the filter keeps isk at io and the cell holds its own offset
+.param vcv=0 offset=0
 
 vvdd vdd 0 {vdd}
 vvc vc 0 {vcv}
-iisk vdd isk 1u
+iisk vdd isk {1u - offset}
 iio vdd ioa 1u
 iix vdd ixs 0
 vix ixs ixa 0
