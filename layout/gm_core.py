@@ -263,6 +263,8 @@ def pmos_row():
             strip(8, 2, [dd, x, dd, x, dd], ["vcp"] * 4),
             strip(2.4, 0.6, [dd, "vdd", z, "vdd", dd], [x] * 4),
             tap("vdd"),
+            strip(0.42, 14, ["vdd", net("ms", cell)], ["vcp"]),
+            tap("vdd"),
         ])
     row.left = [strip(8, 1, ["vdd", "vdd"], ["vdd"])]
     row.right = [strip(1.5, 2, ["vcp", "vdd", "vcn"], ["vcp", "vcp"]), strip(1.5, 2, ["vdd", "vcs"], ["vcp"]), tap("vdd"),
