@@ -361,6 +361,46 @@ The plan's revision after the corners was reviewed by reading and hand calculati
      - overload bench
      - Not run
 
+Findings on the revision at the cell's low end
+----------------------------------------------
+
+The plan's revision at the cell's low end was reviewed by reading and hand calculation (findings 22 to 25).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 16 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 22
+     - At ff the middle of the triangle (+0.10 uA at I2 = 1 uA) cannot be reached through the search point
+     - serious
+     - The term was traced in the cell_copies block bench at ff_070C_1v89; three changes were tried (see the note on the cell error near I2 = 0)
+     - cell_copies block bench, cell bench at the three corners
+     - RESULT_22
+   * - 23
+     - Copy mismatch in the test path exceeds the Vc range
+     - serious
+     - The sink copies are w=3 l=3 (a third of the old sigma); the I3 pfet copy is unchanged; the cell bench runs on 30 samples at tt
+     - rows cell_error_samples and cell_vc_samples
+     - RESULT_23
+   * - 24
+     - Balancing io against its sink does not cure the code 0 step
+     - serious
+     - The sink offset is about 4% of Io at every code; the code 0 step on 30 samples is read again
+     - step0 bench on 30 samples
+     - RESULT_24
+   * - 25
+     - The low-end budget was below the revision's own measurement
+     - moderate
+     - The budget table in the note on the cell error near I2 = 0 carries the measured terms
+     - cell bench at the three corners
+     - RESULT_25
+
 Review of the Vc string and converter change
 --------------------------------------------
 

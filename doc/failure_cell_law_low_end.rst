@@ -104,3 +104,65 @@ device, a wider I3 diode and copy with their cascode bias set again for ff,
 and the loop's phase taken back elsewhere; that is a redesign of the core and
 its layout, and the row stays in the pending list with the figures of
 attempt 1.
+
+Attempts on the balanced sink
+-----------------------------
+
+The law's zero near 0.008 Io in the attempts above was not the cell's own. The
+sink copy xmsm had its drain on the ix node, so at I2 = 0 it carried 0.9725 uA
+against its 1.0034 uA reference (cell_sink block bench, tt, schematic) and left
+about 30 nA more in the bottom diode. With the sink copies cascoded on vcs, an
+nmos vgs at Io above vss from a replica of Io, the copy holds its reference
+within -0.04 to +0.06% over the triangle at tt and within -0.08 to +0.06% at ff
+(cell_sink block bench, schematic), and the cell's own zero is 25 to 35 nA at
+the three corners (cell_low block bench with the sink equal to io: -0.176,
+-0.181 and -0.151 uA near the zero at tt, ss and ff). The sink copies are
+w=3 l=3, so their mismatch is about a third of the old one. In test mode the
+tester's I1 now reaches both Io and the sink reference through the dacs, which
+is described in the note on the test-mode sink.
+
+1. The sink reference held a fixed half Iu (36 nA) below io by the idac: the
+   low end fell to -65 and -92 nA at tt and ss, but the offset, taken from
+   isk, also lowers the half copy xmsh and lifts every output by half the
+   offset, so the middle rose to +99 nA at tt and +131 nA at ff (cell bench,
+   schematic, Vc searched at each corner): 0.0997, 0.092 and 0.133 uA.
+2. The offset pushed into each cell's sink copy by a small pfet on vcp, so the
+   half copy still takes Io/2 and the offset is a share of Io at every code
+   (about 4% of Io, 6 nA at code 0): at w=0.42 l=16, l=14 and l=12 the cell
+   bench read 0.084, 0.107 and 0.117 uA, 0.087, 0.087 and 0.121 uA, and
+   0.091, 0.066 and 0.125 uA at tt, ss and ff (schematic). l=14 is kept.
+   The worst error at tt and ff is the middle of the triangle (+83 to +89 nA
+   at tt and +115 to +122 nA at ff near I2 = 0.8 uA), at ss the low end.
+3. The I3 copy pair xmd/xmdc at w=9.6 l=1.2 in place of w=4.8 l=0.6, the
+   change that took most from the middle at ff in the block bench: 0.077,
+   0.090 and 0.099 uA at tt, ss and ff (cell bench, schematic), but the tune
+   bench's operating point at ss_000C_1v71 then failed every method (gmin and
+   source stepping) on the schematic and on the extracted core, and the
+   untrimmed cutoff rose to 1.057 MHz (ac bench, extracted core). Withdrawn.
+
+The middle of the triangle at ff
+--------------------------------
+
+At I2 = I1 the stack is exact at any inversion level, so the error at
+I2 = 1 uA at ff_070C_1v89 comes from the copies. The cell_copies block bench
+(ff, schematic) prints each copy's current and the vds of each cascode:
+
+* The I3 copy reads 1.6% high (xmdc 2.101 uA against the diode xmd's
+  2.068 uA), about 28 nA after the Vc search. The two cascodes' drains sit at
+  1.57 V (xmdk, at x) and 0.48 V (xmcc, at y), so their vgs differ and the two
+  copy devices see 0.199 and 0.209 V. Holding xmcc's drain at v(x) with an
+  ideal source made the copy exact (block bench only).
+* I3 itself reads 3.4% high, about 40 nA, mostly from xm3k's drain at x,
+  0.58 V above xmtk's drain at io.
+* The Vc drop at 1 uA (1.4 mV) and smaller terms give about 35 nA.
+
+Each change that removes one of these costs the loop's phase or the headroom
+at code 63 at ss (block bench, ff err_1u from 0.104 uA): xmd/xmdc at
+w=9.6 l=1.2 gave 0.082 uA, +3.7% on the untrimmed cutoff and 33 mV less for
+xm3k at ss; xmtk/xm3k at l=1 gave 0.090 uA, +10% on the cutoff and 13 mV
+less; both together 0.069 uA and 45 mV less; xmdk/xmcc at l=4 0.097 uA. xm3k
+already sits 7 mV out of saturation at code 63 with fine 15 at ss_000C_1v71
+(cell_headroom block bench, schematic). A cell that meets the row at ff needs
+the I3 copy's two drains held at one voltage and xm3k's drain held at io's
+level without a taller stack, which is a change of the cell's output branch
+and of the code 63 headroom.

@@ -1,0 +1,35 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "scripts"), str(ROOT / "benches")]
+
+import datasheet_tables  # noqa: E402
+
+
+def sample(run, number, vc, error, iout):
+    folder = run / "spec" / "cell_samples" / f"tt_027C_1v80_sample_{number}"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(f"vc_code = {vc}\nerr_ua = {error}\n")
+    (folder / f"corner_vc{vc}.log").write_text(f"iout = {iout}\n")
+
+
+def test_samples_in_number_order_with_the_error_at_the_top(tmp_path):
+    sample(tmp_path, 10, 14, 0.25, 3.2e-6)
+    sample(tmp_path, 2, 31, 0.5, 3.1e-6)
+    lines = datasheet_tables.samples(tmp_path)
+    rows = [line.split("- ", 1)[1] for line in lines[7:]]
+    assert rows == ["2", "31", "0.500", f"{(3.1e-6 - 10 ** -5.5) * 1e6:+.3f}", "10", "14", "0.250",
+                    f"{(3.2e-6 - 10 ** -5.5) * 1e6:+.3f}"]
+    assert rows[3] == "-0.062" and rows[7] == "+0.038"
+
+
+def test_samples_fail_without_a_run(tmp_path):
+    with pytest.raises(SystemExit):
+        datasheet_tables.samples(tmp_path)
+    sample(tmp_path, 1, 14, 0.25, 3.2e-6)
+    (tmp_path / "spec" / "cell_samples" / "tt_027C_1v80_sample_1" / "corner_vc14.log").unlink()
+    with pytest.raises(FileNotFoundError):
+        datasheet_tables.samples(tmp_path)
