@@ -20,8 +20,8 @@ CROSSINGS = {
     "ff_070C_1v89_rchigh": ("ff", 70, 1.89, "res_high__cap_high"),
 }
 
-BENCHES = ["bias_dc", "trimdac_dc", "idac_dc", "vcdac_dc", "cell_vc", "sqlaw_beta", "gm_core_dc", "core_ac", "tmux_dc", "buf_tran",
-           "servo_dc", "servo_hold"]
+BENCHES = ["bias_dc", "trimdac_dc", "idac_dc", "vcdac_dc", "cell_vc", "cell_low", "cell_sink", "test_balance", "sqlaw_beta",
+           "gm_core_dc", "core_ac", "tmux_dc", "buf_tran", "servo_dc", "servo_hold"]
 
 def run(job):
     bench, crossing = job

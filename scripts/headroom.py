@@ -28,6 +28,7 @@ SETTLED = 60e-6
 GROUPS = {
     "self cascode": ["xm3k"],
     "io sink": ["xmsm1", "xmsh"],
+    "sink cascodes": ["xmsmk", "xmshk"],
     "i3 cascodes": ["xmdk", "xmcc"],
     "half copy": ["xmh"],
     "output cascodes": ["xmok", "xmoak", "xmoqk"],
