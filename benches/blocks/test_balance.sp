@@ -1,4 +1,4 @@
-* test mode: the tester's i1 against io of cell a, its sink reference and the sink copy, over i2
+* test mode: the tester's i1 against io of cell a, its sink reference, the sink copy and what leaves ix, over i2
 vvdd vdd 0 {vdd}
 iref iref 0 1u
 vin in 0 0.6
@@ -17,18 +17,20 @@ xdut vdd 0 in out vcm iref 0 0 t3 t2 0 0 f3 0 0 0 c4 0 0 0 0 tm ti1 ti2 tio toms
 
 .control
 save i(vti1) i(vti2) @m.xdut.xidac.xcasc_a.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xidac.xcasc_s.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xidac.xsk_offset.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xgm_core.xa.xmoff.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xgm_core.xa.xmsm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xgm_core.xa.xmsm2.msky130_fd_pr__nfet_01v8_lvt[id]
 dc iti2 0 10u 1u
 let i1 = i(vti1)
 let io = abs(@m.xdut.xidac.xcasc_a.msky130_fd_pr__pfet_01v8_lvt[id])
-let isk = abs(@m.xdut.xidac.xcasc_s.msky130_fd_pr__pfet_01v8_lvt[id]) - @m.xdut.xidac.xsk_offset.msky130_fd_pr__nfet_01v8_lvt[id]
-let sink = @m.xdut.xgm_core.xa.xmsm1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xgm_core.xa.xmsm2.msky130_fd_pr__nfet_01v8_lvt[id]
+let isk = abs(@m.xdut.xidac.xcasc_s.msky130_fd_pr__pfet_01v8_lvt[id])
+let copy = @m.xdut.xgm_core.xa.xmsm1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xgm_core.xa.xmsm2.msky130_fd_pr__nfet_01v8_lvt[id]
+* the cell's offset device supplies part of the copy, so less leaves the ix node
+let sink = copy - abs(@m.xdut.xgm_core.xa.xmoff.msky130_fd_pr__pfet_01v8_lvt[id])
 let io_pct = 100*(io/i1 - 1)
 let offset_na = 1e9*(io - sink)
-let sink_pct = 100*(sink/isk - 1)
+let sink_pct = 100*(copy/isk - 1)
 let i2 = i(vti2)
-print i2 i1 io isk sink
+print i2 i1 io isk copy sink
 let io_err_pct = maximum(abs(io_pct))
 let offset_min_na = minimum(offset_na)
 let offset_max_na = maximum(offset_na)
