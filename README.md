@@ -22,7 +22,7 @@ Three square-law converters turn the input and the two state voltages into curre
 
 ## Geometric-mean cell
 
-Each cell stacks a diode carrying Io on a diode carrying Ix, and an output stack at twice their beta carries I3 = (Io + Ix)/2 + sqrt(Io Ix). The stack devices are nfet_01v8_lvt units of w=1 l=2, so that the half copies match by count. The upper devices sit in isolated p-wells with their bodies on their sources, and each is self-cascoded by a wide, short device on io, so that the input stack's upper device and xm3 see the same drain voltage. Io is taken out again at the middle node by a copy of the sink reference isk, so the lower diode carries Ix alone. The idac holds isk a fixed 6 nA below Io (a long device on its 2 Iu bias line), so every cell sees Ix + 6 nA and its law's zero lies below Ix = 0. At code 0 the offset is about 4% of Io, at code 12 0.6%. A half-size copy of that diode removes Ix/2, and a half-size copy of the Io sink removes Io/2, from a PMOS copy of I3 whose both sides are cascoded on vcp. vcp is made in gm_core from an Io replica into a long pfet_01v8_lvt diode, so it follows both the code and the supply, and it also biases the PMOS copies of sqlaw and integ. The difference flows into an NMOS diode, which can only sink, so a negative difference reads zero, and its copies to the integrators are cascoded on vcn. A triode nfet_01v8_lvt under the Ix diode (and one under its half copy) is gated by Vc. Its drop grows with Ix and cancels the loop's deficit at high current, which is the short-channel error that the paper's control device removes.
+Each cell stacks a diode carrying Io on a diode carrying Ix, and an output stack at twice their beta carries I3 = (Io + Ix)/2 + sqrt(Io Ix). The stack devices are nfet_01v8_lvt units of w=1 l=2, so that the half copies match by count. The upper devices sit in isolated p-wells with their bodies on their sources, and each is self-cascoded by a wide, short device on io, so that the input stack's upper device and xm3 see the same drain voltage. Io is taken out again at the middle node by a copy of the sink reference isk, so the lower diode carries Ix alone. The copy and its reference sit under cascodes on vcs (an nmos vgs at Io above vss, from an Io replica), so the copy's drain no longer follows the ix node and it holds its reference within 0.1% over the test triangle (cell_sink block bench, schematic). A small pfet on vcp pushes about 4% of Io into each copy's drain, so the sink takes that much less out of the ix node and the stack's own law's zero (near 0.035 Io at Io = 1 uA) lies below Ix = 0. The half copy of the sink still takes Io/2, so the offset does not lift the output. A half-size copy of that diode removes Ix/2, and a half-size copy of the Io sink removes Io/2, from a PMOS copy of I3 whose both sides are cascoded on vcp. vcp is made in gm_core from an Io replica into a long pfet_01v8_lvt diode, so it follows both the code and the supply, and it also biases the PMOS copies of sqlaw and integ. The difference flows into an NMOS diode, which can only sink, so a negative difference reads zero, and its copies to the integrators are cascoded on vcn. A triode nfet_01v8_lvt under the Ix diode (and one under its half copy) is gated by Vc. Its drop grows with Ix and cancels the loop's deficit at high current, which is the short-channel error that the paper's control device removes.
 
 The three cells and their mirrors are drawn as one core by layout/gm_core.py (KLayout, run with `make layout`), interleaved so that each mirror is common-centroid, with dummies at the row ends and one guard ring. Every bench simulates gm_core from that layout's extraction (parasitic capacitance); the other blocks are schematic.
 
