@@ -1,9 +1,9 @@
 CONFIG := signoff/tomsqrtlowpass.toml
 CORNER := tt_027C_1v80
-BENCHES := ac tune thd step startup change idd noise codes slope step0 lift offset cell cell_samples trim model
+BENCHES := ac tune thd step startup change idd noise codes slope step0 lift offset cell trim model
 PYTHON ?= python3
 
-.PHONY: sim test signoff blocks headroom crossings spread thd-sweep trim-yield plots layout clean
+.PHONY: sim test signoff blocks headroom crossings spread thd-sweep trim-yield cell-samples plots layout clean
 
 # every bench runs even when one misses a row; the exit status then names the missed rows
 sim: layout
@@ -41,12 +41,17 @@ thd-sweep: layout
 trim-yield: layout
 	$(PYTHON) scripts/trim_yield.py
 
+# the cell bench on 30 mismatch samples at tt: the Vc code and the error after trim of each
+cell-samples: layout
+	signoff sim benches/cell_samples.toml cell_samples --corner $(CORNER) --samples 30 -j $$(nproc) --out build/cell-samples
+
 # from a full sign-off run of the filter and the THD sweep
 RUN := build/signoff/tomsqrtlowpass
 RUN_NAME ?= the last full sign-off run
+SAMPLES_RUN := build/cell-samples
 plots:
 	$(PYTHON) scripts/plots.py $(RUN) build/thd-sweep/thd.json doc/plots
-	$(PYTHON) scripts/datasheet_tables.py $(RUN) "$(RUN_NAME)"
+	$(PYTHON) scripts/datasheet_tables.py $(RUN) "$(RUN_NAME)" $(SAMPLES_RUN)
 
 clean:
 	rm -rf build
