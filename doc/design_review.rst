@@ -381,25 +381,25 @@ The plan's revision at the cell's low end was reviewed by reading and hand calcu
      - serious
      - The term was traced in the cell_copies block bench at ff_070C_1v89; three changes were tried (see the note on the cell error near I2 = 0)
      - cell_copies block bench, cell bench at the three corners
-     - RESULT_22
+     - The term is the I3 copy reading 1.6% high (its cascodes' drains at 1.57 and 0.48 V), I3 reading 3.4% high from xm3k's drain 0.58 V above xmtk's, and the Vc drop at 1 uA (cell_copies block bench, ff, schematic). xmd/xmdc at w=9.6 l=1.2 met cell_error at the three corners on the schematic (0.077, 0.090 and 0.099 uA) but broke the tune bench's operating point at ss and put the untrimmed cutoff at 1.057 MHz, and was withdrawn. cell_error reads 0.124 uA at ff (extracted core, sign-off run of commit fa2b53a) and stays in pending
    * - 23
      - Copy mismatch in the test path exceeds the Vc range
      - serious
      - The sink copies are w=3 l=3 (a third of the old sigma); the I3 pfet copy is unchanged; the cell bench runs on 30 samples at tt
      - rows cell_error_samples and cell_vc_samples
-     - RESULT_23
+     - 26 of 30 samples finished: 0.110 to 0.502 uA after the Vc search, codes 1 to 31, 4 outside codes 3 to 28; 4 samples' triangles did not finish in 16 minutes and were stopped (cell bench on the samples in the sign-off run of commit fa2b53a, extracted core). The bench is now make cell-samples, outside CI; pending item cell-samples
    * - 24
      - Balancing io against its sink does not cure the code 0 step
      - serious
      - The sink offset is about 4% of Io at every code; the code 0 step on 30 samples is read again
      - step0 bench on 30 samples
-     - RESULT_24
+     - 17 and 21 of 30 samples outside the step0 rows' limits at code 0, against 17 and 26 before (step0 bench, extracted core, sign-off run of commit fa2b53a); the rows stay in pending
    * - 25
      - The low-end budget was below the revision's own measurement
      - moderate
      - The budget table in the note on the cell error near I2 = 0 carries the measured terms
      - cell bench at the three corners
-     - RESULT_25
+     - Measured terms: the low end -75 to -107 nA near the zero at tt and ss, the middle +83 to +122 nA near 0.8 uA, the balance of io against its sink within 0.9 nA over the triangle, the Vc step 0 to 13 nA at I2 = 10 uA (cell bench, schematic); cell_error 0.087, 0.088 and 0.124 uA at tt, ss and ff (extracted core, sign-off run of commit fa2b53a)
 
 Review of the Vc string and converter change
 --------------------------------------------
@@ -474,7 +474,7 @@ The Vc string on an lvt diode reference, the converters at nfet_01v8_lvt w=2 l=1
 Review of the test-mode and sink change
 ---------------------------------------
 
-The change that feeds the trimdac from ti1 in test mode, holds the sink reference below io by a fixed current, cascodes each cell's io sink copy and makes the cell bench's triangle static was reviewed once by reading and hand calculation, by a reviewer that had no part in it and had only the specification, the plan and a description of the change. The description proposed a 6 nA offset; findings and results below are on the design as built.
+The change that feeds the trimdac from ti1 in test mode, holds the sink reference below io by a fixed current, cascodes each cell's io sink copy and makes the cell bench's triangle static was reviewed once by reading and hand calculation, by a reviewer that had no part in it and had only the specification, the plan and a description of the change. The description proposed a 6 nA offset taken from the idac's sink reference; the results below are on the design as built, where the offset sits in each cell.
 
 .. list-table::
    :header-rows: 1
@@ -491,31 +491,31 @@ The change that feeds the trimdac from ti1 in test mode, holds the sink referenc
      - serious
      - The offset is chosen again with the cascode in, from a sweep of the offset in the cell_low block bench
      - cell_low block bench at the three corners, cell bench
-     - RESULT_R26
+     - Confirmed: with the sink cascoded the zero came back at 25 to 35 nA (cell_low block bench, schematic). The offset is now about 4% of Io pushed into each sink copy by a small pfet on vcp (w=0.42 l=14), chosen from l=12, 14 and 16 in the cell bench at the three corners, and the idac's fixed offset was removed
    * - R27
      - In test mode cell A's io comes from the idac's ioa output, whose compliance at ss_000C_1v71 with I2 = 10 uA may be 10 to 110 mV short of the 50 mV margin
      - moderate
      - Checked in the macro's test-mode bench, which prints io against I2
      - test_balance block bench at ss_000C_1v71
-     - RESULT_R27
+     - io reads 0.32% above I1 at tt over the whole triangle (test_balance block bench, schematic); its ss figure is in the crossings table
    * - R28
      - At ff_070C_1v89 and I2 = 0 the ix node sits 0.19 to 0.25 V above vss, which may leave the new cascode on xmsm without saturation margin, so the copy moves by about 5 nA over the low end
      - moderate
      - The cascode's bias and the copy's drift are measured at the low end at ff
      - cell_sink block bench at ff_070C_1v89
-     - RESULT_R28
+     - The copy holds its reference within -0.08 to +0.06% over the triangle at ff and within -0.4% at I2 = 0 at code 63 only (cell_sink block bench, schematic)
    * - R29
      - A fixed cascode gate cannot hold xmsm's drain near 0.1 V over Io of 0.094 to 5.9 uA
      - moderate
-     - RESULT_FIX_R29
+     - The cascode gate vcs is an nmos vgs at io from a replica fed by vcp, so it follows the code
      - headroom table, cell_sink block bench
-     - RESULT_R29
+     - The copy holds within -0.03 to +0.05% at code 0 and -0.03 to +0.01% at code 63 (cell_sink block bench, ff, schematic); the new cascodes keep +0.19 V and more at code 63 with fine 15 at ss (cell_headroom block bench, schematic)
    * - R30
      - Row cell_static reads the zero on both slopes, but a cell whose zero lies below Ix = 0 has no zero in the triangle, so the row would read zero trivially
      - moderate
      - The cell bench also prints slope_gap_na, the largest difference between the two slopes' outputs at equal I2 below 50 nA; the row keeps the zeros
      - cell bench, pytest cases for slope_gap with a known answer in both orders and a missing input
-     - RESULT_R30
+     - ix0_split_na 0.016 nA at tt and ss and zero at ff, where the output does not clamp; slope_gap_na 3.2 to 3.7 nA (cell bench, extracted core, sign-off run of commit fa2b53a)
    * - R31
      - The cell error depends on the fine code in test mode, so a Vc search read at another fine code would pick a wrong code
      - minor
@@ -527,4 +527,4 @@ The change that feeds the trimdac from ti1 in test mode, holds the sink referenc
      - minor
      - The model's cell grid feeds isk at io less the offset that the dac run measures at mid-scale fine
      - model bench (model_agreement)
-     - RESULT_R32
+     - model_agreement -0.32, +2.34 and -1.35% at tt, ss and ff (model bench, extracted core, sign-off run of commit fa2b53a); the cell grid now runs on the core with its own offset device

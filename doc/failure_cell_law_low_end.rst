@@ -166,3 +166,57 @@ already sits 7 mV out of saturation at code 63 with fine 15 at ss_000C_1v71
 the I3 copy's two drains held at one voltage and xm3k's drain held at io's
 level without a taller stack, which is a change of the cell's output branch
 and of the code 63 headroom.
+
+With attempt 2 drawn and extracted, the cell bench read 0.087, 0.088 and
+0.124 uA at tt, ss and ff (Vc codes 15, 12 and 17, sign-off run of commit
+fa2b53a). cell_error is met at tt and ss and stays in the pending list for
+ff_070C_1v89, where the middle of the triangle sets it.
+
+Budget of the row, measured
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - term, static
+     - budget
+     - measured
+     - run
+   * - law near I2 = 0, with the zero placed by design
+     - 0.07 uA
+     - -75 nA (tt) to -107 nA (ss) near I2 = 0.01 uA at the offset's three sizes, -61 nA at ss with l=12
+     - cell bench, schematic
+   * - balance of io against its sink over the triangle
+     - 0.005 uA
+     - 0.9 nA of drift in what stays in the bottom diode (38.5 to 39.4 nA)
+     - test_balance block bench, tt, schematic
+   * - middle of the triangle
+     - 0.07 uA
+     - +83 nA (tt), +58 nA (ss), +122 nA (ff) near I2 = 0.8 uA
+     - cell bench, schematic, offset at l=14
+   * - Vc step at the code picked
+     - 0.005 uA
+     - 0 to 13 nA at I2 = 10 uA
+     - cell bench, schematic
+   * - worst over the triangle
+     - 0.08 uA
+     - 0.087, 0.088 and 0.124 uA at tt, ss and ff
+     - cell bench, extracted core, sign-off run of commit fa2b53a
+
+On a mismatched part
+--------------------
+
+The cell bench on 30 mismatch samples at tt (extracted core, the same bench
+and seeds in the sign-off run of commit fa2b53a, now ``make cell-samples``)
+read 0.110 to 0.502 uA after the Vc search on the 26 samples that finished,
+with codes 1 to 31 and four outside codes 3 to 28. The triangles of samples 4,
+5, 16 and 28 had not finished after 16 to 21 minutes and were stopped, so
+those samples were not read. The devices that set the error, by the kit's
+mismatch constants (an estimate, not a per-device run): at I2 = 10 uA the I3
+copy xmd against xmdc (pfet_01v8_lvt 4.8/0.6, about 9 mV of pair sigma, some
+7% of I3), which the Vc search can absorb within the string on most parts; at
+I2 = 1 uA the same copy and the half copy xmh against the bottom diode xmb,
+where Vc has no hold; near I2 = 0 the sink copies xmsm against xmsk
+(nfet_01v8_lvt 3/3, about 2.6 mV of pair sigma, some 4% of Io left in the
+bottom diode) and the offset device xmoff, where the square root turns 1% of
+Io into 0.1 Io.
