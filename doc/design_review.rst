@@ -399,7 +399,7 @@ The plan's revision at the cell's low end was reviewed by reading and hand calcu
      - moderate
      - The budget table in the note on the cell error near I2 = 0 carries the measured terms
      - cell bench at the three corners
-     - Measured terms: the low end -75 to -107 nA near the zero at tt and ss, the middle +83 to +122 nA near 0.8 uA, the balance of io against its sink within 0.9 nA over the triangle, the Vc step 0 to 13 nA at I2 = 10 uA (cell bench, schematic); cell_error 0.087, 0.088 and 0.124 uA at tt, ss and ff (extracted core, sign-off run of commit fa2b53a)
+     - Measured terms (cell bench, extracted core, sign-off run of commit fa2b53a): the low end -54, -88 and +11 nA below I2 = 0.1 uA at tt, ss and ff, the middle +87, +59 and +124 nA near 0.8 uA, the Vc step -12 to +8 nA at I2 = 10 uA; the balance of io against its sink drifts 0.9 nA over the triangle (test_balance block bench, tt, schematic); cell_error 0.087, 0.088 and 0.124 uA
 
 Review of the Vc string and converter change
 --------------------------------------------

@@ -184,20 +184,20 @@ Budget of the row, measured
      - run
    * - law near I2 = 0, with the zero placed by design
      - 0.07 uA
-     - -75 nA (tt) to -107 nA (ss) near I2 = 0.01 uA at the offset's three sizes, -61 nA at ss with l=12
-     - cell bench, schematic
+     - -54 nA (tt), -88 nA (ss), +11 nA (ff) below I2 = 0.1 uA
+     - cell bench, extracted core, sign-off run of commit fa2b53a
    * - balance of io against its sink over the triangle
      - 0.005 uA
      - 0.9 nA of drift in what stays in the bottom diode (38.5 to 39.4 nA)
      - test_balance block bench, tt, schematic
    * - middle of the triangle
      - 0.07 uA
-     - +83 nA (tt), +58 nA (ss), +122 nA (ff) near I2 = 0.8 uA
-     - cell bench, schematic, offset at l=14
+     - +87 nA (tt), +59 nA (ss), +124 nA (ff) near I2 = 0.8 uA
+     - cell bench, extracted core, same run
    * - Vc step at the code picked
      - 0.005 uA
-     - 0 to 13 nA at I2 = 10 uA
-     - cell bench, schematic
+     - -12, -16 and +8 nA at I2 = 10 uA (tt, ss, ff)
+     - cell bench, extracted core, same run
    * - worst over the triangle
      - 0.08 uA
      - 0.087, 0.088 and 0.124 uA at tt, ss and ff
