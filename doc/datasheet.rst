@@ -1,7 +1,7 @@
 tomsqrtlowpass
 ==============
 
-tomsqrtlowpass is a tunable second-order low-pass filter in the square-root domain, a SKY130 hard macro used as the anti-alias filter ahead of an ADC. Its cutoff is 1.0 MHz within 3% after a production trim at 27 C, and a 6-bit code tunes it over more than 5:1. It runs from one supply of 1.71 to 1.89 V over 0 to 70 C and draws 181.1 uA at typical with the top code (CI run of commit ccfeb53, extracted core). The filter follows "The second order low pass filter design with a novel higher precision square-root circuit" (S. Menekay, R. C. Tarcan, H. Kuntman), sections 2 and 3, with its stacked-MOS geometric-mean cell in nfet_01v8_lvt.
+tomsqrtlowpass is a tunable second-order low-pass filter in the square-root domain, a SKY130 hard macro used as the anti-alias filter ahead of an ADC. Its cutoff is 1.0 MHz within 3% after a production trim at 27 C, and a 6-bit code tunes it over more than 5:1. It runs from one supply of 1.71 to 1.89 V over 0 to 70 C and draws 191.0 uA at typical with the top code (CI run of commit 2cc59d5, extracted core). The filter follows "The second order low pass filter design with a novel higher precision square-root circuit" (S. Menekay, R. C. Tarcan, H. Kuntman), sections 2 and 3, with its stacked-MOS geometric-mean cell in nfet_01v8_lvt.
 
 Every figure below names where it comes from. Figures marked "extracted core" are transistor-level runs of the whole filter in which gm_core is its extracted layout (with capacitance) and the other blocks are schematics. Figures marked "model" come from the Python model in model/, whose parameters are block runs on the same netlist at the same corner.
 
@@ -138,16 +138,22 @@ The table gives the cutoff at code 12 before trim (mid scale, at the corner), th
 
 .. include:: datasheet_tables.rst
    :start-after: .. _trim-figures:
+   :end-before: .. _cell-samples:
 
-In the clean-clone CI run of commit ccfeb53 (extracted core, table above) the trim picked Vc codes 14, 13 and 15 and fine codes 7, 15 and 0 on the tt, ss and ff processes, and the trimmed cutoff held within 1.0 MHz +/-3% at every corner with ss and ff at the fine range's two ends.
+In the clean-clone CI run of commit 2cc59d5 (extracted core, table above) the trim picked Vc codes 15, 13 and 16 and fine codes 7, 15 and 0 on the tt, ss and ff processes, and the trimmed cutoff held within 1.0 MHz +/-3% at every corner. The ss and ff processes use the fine range's two ends, so the range has no code left for a part beyond them, and this stands as an open item in the pending list.
 
 The Vc string divides the voltage of an lvt diode, so its codes follow the lvt threshold and the search lands near the middle of the string at every corner. The error at I2 = 10 uA against Vc at each corner, with the string's codes 3 and 28 marked, is plotted below (cell_vc and vcdac_dc block benches, schematic, made by scripts/cell_vc_curves.py).
 
 .. image:: plots/cell_error_vc.png
 
-The cell error over the test triangle (I1 = 1 uA, I2 from 0 to 10 uA and back with a 2 ms period) after the Vc search at each corner is shown below (extracted core, CI run of commit ccfeb53). Its largest values lie near I2 = 0.01 to 0.02 uA, where the cell's law reads zero.
+The cell error over the test triangle after the Vc search at each corner is shown below (extracted core, CI run of commit 2cc59d5). I1 is 1 uA, and I2 runs from 0 to 50 nA in 5 ms, to 10 uA in 1 ms, and back the same way, so the error is the cell's static error (the law's zero read on the two slopes agrees within 0.02 nA). Each cell's sink takes about 4% of Io less out of the middle node than Io, which places the stack's own zero below Ix = 0. The largest values lie in the middle of the triangle near I2 = 0.8 uA at tt and ff (+87 and +124 nA) and near I2 = 0.01 uA at ss (-88 nA).
 
 .. image:: plots/cell_error.png
+
+On a mismatched part the copies inside each cell move the error where Vc has no hold. The cell bench on 30 mismatch samples at tt (``make cell-samples``; the figures below are from the same bench and seeds in the sign-off run of commit fa2b53a, extracted core) gave the Vc codes and errors after the search in the table below. None of the 26 samples that finished is within 0.1 uA, and the search left codes 3 to 28 on 4 of them. The triangles of samples 4, 5, 16 and 28 had not finished after 16 to 21 minutes and were stopped.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. _cell-samples:
 
 The trim yield on the model over 10,000 samples, with process drawn between the corners and mismatch from sampled block runs, is given in :ref:`trim-yield`.
 
@@ -158,12 +164,12 @@ Io = (tune + 2) Iu, so the cutoff follows sqrt(tune + 2) in strong inversion. At
 
 .. image:: plots/cutoff_code.png
 
-The model's curve is built from the open-loop run at code 12 alone, with each block's response scaled in frequency by sqrt(Io) and the couplings held at their code 12 values. It agrees with the transistors at code 12 (model_agreement) but reads low at code 0 (0.28 against 0.39 MHz at tt_027C_1v80, 0.25 against 0.34 MHz at ss_000C_1v71, 0.26 against 0.43 MHz at ff_070C_1v89, model bench in the CI run of commit ccfeb53, transistors with the extracted core) and within 6% at code 63, because the cells' lags do not scale as sqrt(Io) in weak inversion. The THD sweep runs the open loop at codes 0 and 63 as well.
+The model's curve is built from the open-loop run at code 12 alone, with each block's response scaled in frequency by sqrt(Io) and the couplings held at their code 12 values. It agrees with the transistors at code 12 (model_agreement) but reads low at code 0 (0.27 against 0.39 MHz at tt_027C_1v80, 0.25 against 0.35 MHz at ss_000C_1v71, 0.26 against 0.42 MHz at ff_070C_1v89, model bench in the CI run of commit 2cc59d5, transistors with the extracted core), because the cells' lags do not scale as sqrt(Io) in weak inversion. At code 63 it reads 2.49 and 2.68 MHz at tt and ff against the transistors' 2.46 and 2.84 MHz, and 5.36 MHz at ss against 2.28 MHz. The ss figure at code 63 was not traced and stands in the pending list. The THD sweep runs the open loop at codes 0 and 63 as well.
 
 Distortion against amplitude
 ----------------------------
 
-THD at 100 kHz from the model's state equations integrated in time (harmonics 2 to 5, two whole periods after four of settling), at mid-scale trim, with the transistor figure at 100 mVpp and code 12 from the thd bench (extracted core). Made by ``make thd-sweep`` in the run that ended at 21:47 UTC on 2026-12-23 on commit ccfeb53 (schematic netlists through signoff sim), with the converters at w=2 l=10 and the new Vc string. The model and the transistors run at mid-scale Vc code 16, close to the codes 13 to 15 that the trim picks; THD at the trimmed codes on the transistors is row thd_trimmed (-41.6, -45.2 and -38.1 dBc at tt, ss and ff, CI run of commit ccfeb53).
+THD at 100 kHz from the model's state equations integrated in time (harmonics 2 to 5, two whole periods after four of settling), at mid-scale trim, with the transistor figure at 100 mVpp and code 12 from the thd bench (extracted core). Made by ``make thd-sweep`` in the run that ended at 21:47 UTC on 2026-12-23 on commit ccfeb53 (schematic netlists through signoff sim), with the converters at w=2 l=10 and the new Vc string. The sweep was made before the cells' sink copies were cascoded and the test mode changed (commit 2cc59d5), and was not run again on the present cells. The model and the transistors run at mid-scale Vc code 16, close to the codes 13 to 15 that the trim picks; THD at the trimmed codes on the transistors is row thd_trimmed (-41.6, -45.2 and -38.1 dBc at tt, ss and ff, CI run of commit ccfeb53).
 
 .. include:: thd_sweep_table.rst
 
@@ -176,7 +182,7 @@ Note that the model's laws are tables read by linear interpolation, which leaves
 Trim yield
 ----------
 
-Made by ``make trim-yield`` (run that ended at 21:54 UTC on 2026-12-23 on commit ccfeb53, model with parameters from block runs on the schematic netlists through signoff sim). The model is built at tt, ss and ff at 0, 27 and 70 C and 1.80 V, and at tt at 1.71 and 1.89 V, through the same block runs as the model bench, plus 24 block runs with the kit's mismatch at tt_027C_1v80 (seeds 1 to 24). Each sample draws one process variable, with ss and ff at -3 and +3 sigma and the model's tables linear in between, and a mismatch deviation with the covariance of the 24 runs. The production trim then runs on the sample at 27 C and 1.80 V. The supply ends take typical process's shift. The cell error is read at 27 C.
+Made by ``make trim-yield`` (run that ended at 21:54 UTC on 2026-12-23 on commit ccfeb53, model with parameters from block runs on the schematic netlists through signoff sim). The yield was made before the cells' sink copies were cascoded and the test mode changed, and was not run again on the present cells. The model is built at tt, ss and ff at 0, 27 and 70 C and 1.80 V, and at tt at 1.71 and 1.89 V, through the same block runs as the model bench, plus 24 block runs with the kit's mismatch at tt_027C_1v80 (seeds 1 to 24). Each sample draws one process variable, with ss and ff at -3 and +3 sigma and the model's tables linear in between, and a mismatch deviation with the covariance of the 24 runs. The production trim then runs on the sample at 27 C and 1.80 V. The supply ends take typical process's shift. The cell error is read at 27 C.
 
 .. include:: trim_yield_table.rst
 
@@ -190,12 +196,12 @@ After the supply ramp the filter settles from its own operating point within the
 Model
 -----
 
-model/ is the filter's two state equations with every law and response taken from block runs on the netlist under test at the corner: the dacs' currents, each cell's one-way output on a grid of Ix, Io and Vc, the converters' laws (beta and VT), the integ mirrors, the replica that sets vcm, each block's AC response, the node admittances with the MIM series resistor, the couplings that no path carries, the servo's gain and offset, and the open loop's noise. It predicts the cutoff, peaking and DC levels, integrates the state equations for THD, and runs the production trim on itself. The model bench (benches/model_bench.py) prints it against the transistors at code 12 with mid-scale trim, which is row model_agreement. In the clean-clone CI run of commit ccfeb53 the model bench read the model's cutoff at 1.0140, 0.9234 and 1.0834 MHz at tt, ss and ff (transistors 1.0153, 0.9238 and 1.0959 MHz), THD at 100 mVpp of -40.8, -39.6 and -41.6 dBc (transistors -41.6, -40.2 and -42.6 dBc), and an output noise estimate of 1012, 906 and 1203 uVrms. The production trim run on the model picks Vc codes 14, 11 and 17 and fine codes 7, 10 and 5 at the corner's own supply and temperature.
+model/ is the filter's two state equations with every law and response taken from block runs on the netlist under test at the corner: the dacs' currents, each cell's one-way output on a grid of Ix, Io and Vc, the converters' laws (beta and VT), the integ mirrors, the replica that sets vcm, each block's AC response, the node admittances with the MIM series resistor, the couplings that no path carries, the servo's gain and offset, and the open loop's noise. It predicts the cutoff, peaking and DC levels, integrates the state equations for THD, and runs the production trim on itself. The model bench (benches/model_bench.py) prints it against the transistors at code 12 with mid-scale trim, which is row model_agreement. In the clean-clone CI run of commit 2cc59d5 the model bench read the model's cutoff at 1.0141, 0.9515 and 1.0787 MHz at tt, ss and ff (transistors 1.0173, 0.9298 and 1.0935 MHz), THD at 100 mVpp of -41.6, -39.7 and -42.6 dBc (transistors -41.8, -40.2 and -43.0 dBc), and an output noise estimate of 1050, 943 and 1258 uVrms. The production trim run on the model picks Vc codes 14, 12 and 18 and fine codes 7, 10 and 5 at the corner's own supply and temperature.
 
 Unmet limits
 ------------
 
-These rows miss in the clean-clone CI run of commit ccfeb53 (extracted core) and stand in the pending list with their best figures. Each has a design note in doc/ with the attempts made.
+These rows miss in the clean-clone CI run of commit 2cc59d5 (extracted core) and stand in the pending list with their best figures. Each has a design note in doc/ with the attempts made.
 
 .. list-table::
    :header-rows: 1
@@ -204,14 +210,14 @@ These rows miss in the clean-clone CI run of commit ccfeb53 (extracted core) and
      - best figure
      - cause
    * - cell_error, cell_error_held
-     - 0.137, 0.135 and 0.102 uA at tt, ss and ff
-     - the cell's law reads zero near I2 = 0.01 to 0.02 uA (doc/failure_cell_law_low_end.rst)
+     - 0.087 and 0.088 uA at tt and ss (met), 0.124 and 0.125 uA at ff
+     - at ff the middle of the triangle near I2 = 0.8 uA, where the I3 copy reads high and xm3k's drain sits far above xmtk's (doc/failure_cell_law_low_end.rst)
    * - servo_lift
      - +3.2 to -1.1% at tt over codes 0, 12 and 63
      - the filter's own DC gain error, which the servo removes at DC only (doc/failure_servo_lift.rst)
    * - step0_overshoot, step0_swing
-     - 17 and 26 of 30 mismatch samples outside the row at code 0
+     - 17 and 21 of 30 mismatch samples outside the row at code 0
      - a clamped cell at the step's -50 mV end (doc/failure_code0_mismatch_clamp.rst)
    * - noise (stretch)
-     - 878 to 1157 uVrms
+     - 906 to 1210 uVrms
      - stretch row, not met

@@ -70,6 +70,10 @@ def samples(run, corner="tt_027C_1v80"):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - sample", "     - vc code", "     - cell error after the Vc search (uA)",
              "     - error at I2 = 10 uA at that code (uA)"]
     for folder in folders:
+        # a sample whose bench did not finish printed no figure, and is listed as such
+        if "err_ua" not in records.spicerun.values((folder / "command.log").read_text()):
+            lines += [f"   * - {folder.name.rsplit('_', 1)[1]}", "     - not read", "     - the run did not finish", "     - not read"]
+            continue
         vc = printed(run, "cell_samples", folder.name, "command.log", "vc_code")[-1]
         error = printed(run, "cell_samples", folder.name, "command.log", "err_ua")[-1]
         top = records.printed(folder, f"corner_vc{vc:.0f}.log", "iout")[-1] - (1e-6 * 10e-6) ** 0.5

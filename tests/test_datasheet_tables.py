@@ -33,3 +33,12 @@ def test_samples_fail_without_a_run(tmp_path):
     (tmp_path / "spec" / "cell_samples" / "tt_027C_1v80_sample_1" / "corner_vc14.log").unlink()
     with pytest.raises(FileNotFoundError):
         datasheet_tables.samples(tmp_path)
+
+
+def test_a_sample_that_did_not_finish_is_listed_as_not_read(tmp_path):
+    sample(tmp_path, 1, 14, 0.25, 3.2e-6)
+    folder = tmp_path / "spec" / "cell_samples" / "tt_027C_1v80_sample_2"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("* vc search corner\n")
+    rows = [line.split("- ", 1)[1] for line in datasheet_tables.samples(tmp_path)[7:]]
+    assert rows[4:] == ["2", "not read", "the run did not finish", "not read"]

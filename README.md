@@ -30,7 +30,7 @@ The three cells and their mirrors are drawn as one core by layout/gm_core.py (KL
 
 ## Vc string
 
-Vc comes from a 32-tap res_high_po string fed with 8 uA from a copy of the bias unit. Codes 0 to 25 divide the voltage of an nfet_01v8_lvt diode at 7 uA, near its zero temperature coefficient, so they follow the lvt threshold over process as the zero of the cell error does, and move with neither temperature nor the res corner. Codes 26 to 31 lie above the diode, 48 mV apart, for cells whose own offset moves the zero up. The Vc search lands on code 14 at tt_027C_1v80, 11 at ss_000C_1v71 and 16 at ff_070C_1v89 (cell bench, extracted core, CI run of commit ccfeb53), and the production trim at 27 C and 1.80 V on codes 14, 13 and 15 (row trim_vc_code) and leaves at most 14 nA at I2 = 10 uA. The error against Vc at each corner, with codes 3 and 28 marked, is plotted in doc/plots/cell_error_vc.png by scripts/cell_vc_curves.py.
+Vc comes from a 32-tap res_high_po string fed with 8 uA from a copy of the bias unit. Codes 0 to 25 divide the voltage of an nfet_01v8_lvt diode at 7 uA, near its zero temperature coefficient, so they follow the lvt threshold over process as the zero of the cell error does, and move with neither temperature nor the res corner. Codes 26 to 31 lie above the diode, 48 mV apart, for cells whose own offset moves the zero up. The Vc search lands on code 15 at tt_027C_1v80, 12 at ss_000C_1v71 and 17 at ff_070C_1v89 (cell bench, extracted core, CI run of commit 2cc59d5), and the production trim at 27 C and 1.80 V on codes 15, 13 and 16 (row trim_vc_code), leaving -12, -16 and +8 nA at I2 = 10 uA in the cell bench. The error against Vc at each corner, with codes 3 and 28 marked, is plotted in doc/plots/cell_error_vc.png by scripts/cell_vc_curves.py.
 
 ## Offset loop
 
@@ -69,39 +69,40 @@ Every row of the specification and the project's own rows, from the last full si
 
 | Row | Limit | Unit | tt_027C_1v80 | ss_000C_1v71 | ff_070C_1v89 | Status |
 |---|---|---|---|---|---|---|
-| fc_typical | min 0.98, max 1.08 | MHz | 1.021 | not required | not required | met |
-| stopband | min 30 | dB | 37.13 | 39.02 | 35.93 | met |
-| stability | max 10 | % | 1.637 to 4.466 | 1.133 to 4.701 | 2.074 to 8.03 | met |
-| startup | max 20 | us | 0.46 to 6.301 | 1.407 to 13.51 | 0.4153 to 4.907 | met |
-| fc_trimmed | min 0.97, max 1.03 | MHz | 0.9943 to 1.016 | 0.9757 to 0.9948 | 1.003 to 1.028 | met |
-| fc_drift | min -15, max 15 | % | -11.17 to 9.206 | -11.68 to 9.269 | -9.497 to 8.756 | met |
-| tune_ratio | min 5 |  | 6.191 | 6.594 | 6.504 | met |
-| fc_code0 | max 0.5 | MHz | 0.3782 | 0.3804 | 0.3593 | met |
-| fc_code63 | min 2 | MHz | 2.386 | 2.33 | 2.394 | met |
-| cell_error | max 0.1 | uA | 0.1373 | 0.1351 | 0.1024 | missed |
-| peaking | max 0.5 | dB | 0.04452 | 0.008171 | 0.07074 | met |
-| thd | max -35 | dBc | -41.64 | -40.2 | -42.55 | met |
-| offset | min -15, max 15 | mV | -10.86 to 8.842 | not required | not required | met |
-| startup_level | min -50, max 50 | mV | -5.825 to 5.967 | -8.127 to 5.499 | -6.665 to 7.585 | met |
-| supply_current | max 400 | uA | 181.1 | not required | not required | met |
-| model_agreement | min -3, max 3 | % | -0.1276 | -0.04056 | -1.135 | met |
-| thd_stretch | max -40 | dBc | -41.64 | -40.2 | -42.55 | stretch, met |
-| noise | max 300 | uVrms | 976.1 | 877.7 | 1157 | stretch, missed |
-| step_swing | min 90, max 110 | mV | 95.51 to 98.24 | 95.32 to 97.95 | 95.21 to 97.97 | met |
-| code_change | min -50, max 50 | mV | 5.998 to 7.696 | 5.272 to 7.095 | 7.169 to 9.572 | met |
-| cell_error_held | max 0.1 | uA | 0.1373 | 0.1352 | 0.1024 | missed |
-| trim_vc_code | min 3, max 28 |  | 14 | 13 | 15 | met |
-| thd_trimmed | max -35 | dBc | -41.63 | -45.21 | -38.05 | met |
-| tune_law | min -2, max 2 | % | -0.04222 to 0.04505 | -0.07108 to 0.03957 | -0.06636 to 0.3582 | met |
-| icm_law | min -2, max 2 | % | -0.04927 to 0.01878 | -0.07222 to 0.01981 | -0.07394 to 0.1013 | met |
-| cell_slope | min 0 |  | 0.1016 to 0.3402 | 0.09296 to 0.1729 | 0.103 to 0.3463 | met |
-| step0_overshoot | max 10 | % | 0.004649 to 3.025e+04 | not required | not required | missed |
-| step0_swing | min 90, max 110 | mV | -3.378 to 148.8 | not required | not required | missed |
-| servo_lift | min -0.5, max 0.5 | % | -1.099 to 3.219 | -1.28 to 2.403 | -1.275 to 3.756 | missed |
+| fc_typical | min 0.98, max 1.08 | MHz | 1.022 | not required | not required | met |
+| stopband | min 30 | dB | 37.36 | 39.38 | 35.82 | met |
+| stability | max 10 | % | 1.736 to 5.178 | 0.951 to 5.276 | 2.316 to 8.187 | met |
+| startup | max 20 | us | 0.4178 to 6.295 | 2.275 to 14.31 | 0.3974 to 5.965 | met |
+| fc_trimmed | min 0.97, max 1.03 | MHz | 0.9911 to 1.013 | 0.9862 to 1.005 | 0.9891 to 1.014 | met |
+| fc_drift | min -15, max 15 | % | -11 to 9.032 | -11.65 to 9.258 | -9.533 to 8.603 | met |
+| tune_ratio | min 5 |  | 6.295 | 6.579 | 6.815 | met |
+| fc_code0 | max 0.5 | MHz | 0.3802 | 0.3896 | 0.3534 | met |
+| fc_code63 | min 2 | MHz | 2.423 | 2.374 | 2.411 | met |
+| cell_error | max 0.1 | uA | 0.08721 | 0.08767 | 0.124 | missed |
+| peaking | max 0.5 | dB | 0.04005 | 0.004476 | 0.06752 | met |
+| thd | max -35 | dBc | -41.81 | -40.25 | -42.96 | met |
+| offset | min -15, max 15 | mV | -9.566 to 8.889 | not required | not required | met |
+| startup_level | min -50, max 50 | mV | -6.084 to 6.202 | -9.63 to 5.544 | -7.103 to 7.992 | met |
+| supply_current | max 400 | uA | 191 | not required | not required | met |
+| model_agreement | min -3, max 3 | % | -0.3183 | 2.337 | -1.35 | met |
+| thd_stretch | max -40 | dBc | -41.81 | -40.25 | -42.96 | stretch, met |
+| noise | max 300 | uVrms | 1013 | 906 | 1210 | stretch, missed |
+| step_swing | min 90, max 110 | mV | 95.5 to 98.21 | 95.32 to 97.9 | 95.21 to 98.07 | met |
+| code_change | min -50, max 50 | mV | 6.115 to 8.703 | 5.428 to 7.982 | 0.5628 to 9.953 | met |
+| cell_error_held | max 0.1 | uA | 0.08721 | 0.08769 | 0.1246 | missed |
+| cell_static | max 1 | nA | 0.0156 | 0.0156 | 1.735e-09 | met |
+| trim_vc_code | min 3, max 28 |  | 15 | 13 | 16 | met |
+| thd_trimmed | max -35 | dBc | -41.47 | -45.62 | -37.72 | met |
+| tune_law | min -2, max 2 | % | -0.03469 to 0.04497 | -0.04848 to 0.0411 | -0.05974 to 0.3375 | met |
+| icm_law | min -2, max 2 | % | -0.04922 to 0.01883 | -0.07134 to 0.02072 | -0.07529 to 0.1001 | met |
+| cell_slope | min 0 |  | 0.09896 to 0.3404 | 0.08915 to 0.1726 | 0.1007 to 0.3462 | met |
+| step0_overshoot | max 10 | % | 0.0009088 to 2.317e+05 | not required | not required | missed |
+| step0_swing | min 90, max 110 | mV | 0.0024 to 134 | not required | not required | missed |
+| servo_lift | min -0.5, max 0.5 | % | -1.122 to 3.201 | -1.287 to 2.314 | -1.304 to 3.926 | missed |
 
-Figures from the full sign-off run signoff run signoff/tomsqrtlowpass.toml of 2026-12-23, 21:38 UTC (clean clone of commit ccfeb53 with a copy of shared/ beside it and an empty HOME, 16 min 57 s for both configurations on 8 cores while make spread and make trim-yield ran beside it at low priority, verdict SIGNOFF OPEN), every figure on the extracted core: gm_core alone, extracted from its layout with its capacitance (configured in values.csv); gm_core extracted from its layout with its capacitance, the other blocks from their schematics (schematic in values.csv).
+Figures from the full sign-off run of `.ci/run` on a clean clone of commit 2cc59d5 on 2026-12-24 (03:32 to 03:52 UTC, with a copy of shared/ beside it and an empty HOME, 20 min 6 s for both configurations on 8 cores with nothing else running), every figure on the extracted core: gm_core alone, extracted from its layout with its capacitance (configured in values.csv); gm_core extracted from its layout with its capacitance, the other blocks from their schematics (schematic in values.csv). The main run `make` (every bench at tt_027C_1v80 in one `signoff sim` call on 8 cores) took MAKE_TIME on the same clone right after it.
 
-Only rows printed as met are met. The rows that miss stand in signoff/pending, which CI prints, each with its best figure and the note in doc/ that records its attempts, together with the open design items of the review. The three planted faults were caught in the run: the servo input filter bypassed (row stopband, 18.6 to 19.4 dB), the integ copy of cell C drawn twice its size (row fc_typical, 1.99 MHz; in an earlier hand run of the model bench on the patched copy at tt, on the design before the converters were widened, the model's cutoff moved from 1.034 to 2.155 MHz, its static Q from 0.60 to 0.89 and V1's DC level from 661 to 543 mV) and a gate drawn on the wrong net in the core (LVS). Design failures met so far are described in doc/, the review table is doc/design_review.rst, the headroom table doc/headroom.rst, the crossings doc/crossings.rst and the spread of the cutoff between the processes doc/spread_table.rst.
+Only rows printed as met are met. The rows that miss stand in signoff/pending, which CI prints, each with its best figure and the note in doc/ that records its attempts, together with the open design items of the review. The three planted faults were caught in the run: the servo input filter bypassed (row stopband, 18.7 to 19.4 dB), the integ copy of cell C drawn twice its size (row fc_typical, 1.96 MHz; in an earlier hand run of the model bench on the patched copy at tt, on the design before the converters were widened, the model's cutoff moved from 1.034 to 2.155 MHz, its static Q from 0.60 to 0.89 and V1's DC level from 661 to 543 mV) and a gate drawn on the wrong net in the core (LVS). Design failures met so far are described in doc/, the review table is doc/design_review.rst, the headroom table doc/headroom.rst, the crossings doc/crossings.rst and the spread of the cutoff between the processes doc/spread_table.rst.
 
 ## Tools
 
