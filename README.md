@@ -22,7 +22,7 @@ Three square-law converters turn the input and the two state voltages into curre
 
 ## Geometric-mean cell
 
-Each cell stacks a diode carrying Io on a diode carrying Ix, and an output stack at twice their beta carries I3 = (Io + Ix)/2 + sqrt(Io Ix). The stack devices are nfet_01v8_lvt units of w=1 l=2, so that the half copies match by count. The upper devices sit in isolated p-wells with their bodies on their sources, and each is self-cascoded by a wide, short device on io, so that the input stack's upper device and xm3 see the same drain voltage. Io is taken out again at the middle node by a copy of the sink reference isk, so the lower diode carries Ix alone. The copy and its reference sit under cascodes on vcs (an nmos vgs at Io above vss, from an Io replica), so the copy's drain no longer follows the ix node and it holds its reference within 0.1% over the test triangle (cell_sink block bench, schematic). A small pfet on vcp pushes about 4% of Io into each copy's drain, so the sink takes that much less out of the ix node and the stack's own law's zero (near 0.035 Io at Io = 1 uA) lies below Ix = 0. The half copy of the sink still takes Io/2, so the offset does not lift the output. A half-size copy of that diode removes Ix/2, and a half-size copy of the Io sink removes Io/2, from a PMOS copy of I3 whose both sides are cascoded on vcp. vcp is made in gm_core from an Io replica into a long pfet_01v8_lvt diode, so it follows both the code and the supply, and it also biases the PMOS copies of sqlaw and integ. The difference flows into an NMOS diode, which can only sink, so a negative difference reads zero, and its copies to the integrators are cascoded on vcn. A triode nfet_01v8_lvt under the Ix diode (and one under its half copy) is gated by Vc. Its drop grows with Ix and cancels the loop's deficit at high current, which is the short-channel error that the paper's control device removes.
+Each cell stacks a diode carrying Io on a diode carrying Ix, and an output stack at twice their beta carries I3 = (Io + Ix)/2 + sqrt(Io Ix). The stack devices are nfet_01v8_lvt units of w=1 l=2, and the sink devices units of w=3 l=3, so that the half copies match by count. The upper devices sit in isolated p-wells with their bodies on their sources, and each is self-cascoded by a wide, short device on io, so that the input stack's upper device and xm3 see the same drain voltage. Io is taken out again at the middle node by a copy of the sink reference isk, so the lower diode carries Ix alone. A half-size copy of that diode removes Ix/2, and a half-size copy of the Io sink removes Io/2, from a PMOS copy of I3 whose both sides are cascoded on vcp. vcp is made in gm_core from an Io replica into a long pfet_01v8_lvt diode, so it follows both the code and the supply, and it also biases the PMOS copies of sqlaw and integ. The copy and its reference sit under cascodes on vcs (an nmos vgs at Io above vss, from an Io replica), so the copy's drain no longer follows the ix node and it holds its reference within 0.1% over the test triangle (cell_sink block bench, schematic). A small pfet on vcp pushes about 4% of Io into each copy's drain, so the sink takes that much less out of the ix node and the stack's own law's zero (near 0.035 Io at Io = 1 uA) lies below Ix = 0. The half copy of the sink still takes Io/2, so the offset does not lift the output. The difference flows into an NMOS diode, which can only sink, so a negative difference reads zero, and its copies to the integrators are cascoded on vcn. A triode nfet_01v8_lvt under the Ix diode (and one under its half copy) is gated by Vc. Its drop grows with Ix and cancels the loop's deficit at high current, which is the short-channel error that the paper's control device removes.
 
 The three cells and their mirrors are drawn as one core by layout/gm_core.py (KLayout, run with `make layout`), interleaved so that each mirror is common-centroid, with dummies at the row ends and one guard ring. Every bench simulates gm_core from that layout's extraction (parasitic capacitance); the other blocks are schematic.
 
@@ -57,7 +57,7 @@ SPICE port order of `tomsqrtlowpass` (cells/tomsqrtlowpass.spice): vdd vss in ou
 
 ## Production trim
 
-The trim runs at 27 C and 1.80 V from a measurement function (trim/, `run_trim`). It first bisects the Vc code for the sign change of the cell error in test mode, with tuning code 12, fine code 8, I1 = 1 uA on ti1, I2 = 10 uA on ti2 and tio at 0.9 V, then takes the neighbour with the smaller error. With that code held it bisects the fine code for a 1.0 MHz cutoff at tuning code 12. Ties go to the lower code. A reading that is not a finite number, lies outside its plausible range or has the wrong slope stops the trim with no code. The trim bench (benches/trim_bench.py) runs this search on the simulated macro. The cell bench then runs the whole test triangle, I2 from 0 to 10 uA and back in 12 ms: 5 ms from 0 to 50 nA, 1 ms from 50 nA to 10 uA, and the same way down. The one-way output leaves its clamp near I2 = 0 with a lag that follows the slope, so the triangle is slow there. The bench prints the law's zero on both slopes and the largest gap between the two slopes' outputs below 50 nA, and row cell_static holds the two zeros within 1 nA, so the figure is the cell's static error. The same bench runs on 30 mismatch samples at typical (rows cell_error_samples and cell_vc_samples).
+The trim runs at 27 C and 1.80 V from a measurement function (trim/, `run_trim`). It first bisects the Vc code for the sign change of the cell error in test mode, with tuning code 12, fine code 8, I1 = 1 uA on ti1, I2 = 10 uA on ti2 and tio at 0.9 V, then takes the neighbour with the smaller error. With that code held it bisects the fine code for a 1.0 MHz cutoff at tuning code 12. Ties go to the lower code. A reading that is not a finite number, lies outside its plausible range or has the wrong slope stops the trim with no code. The trim bench (benches/trim_bench.py) runs this search on the simulated macro. The cell bench then runs the whole test triangle, I2 from 0 to 10 uA and back in 12 ms: 5 ms from 0 to 50 nA, 1 ms from 50 nA to 10 uA, and the same way down. The one-way output leaves its clamp near I2 = 0 with a lag that follows the slope, so the triangle is slow there. The bench prints the law's zero on both slopes and the largest gap between the two slopes' outputs below 50 nA, and row cell_static holds the two zeros within 1 nA, so the figure is the cell's static error. `make cell-samples` runs the same bench on 30 mismatch samples at typical (rows cell_error_samples and cell_vc_samples of benches/cell_samples.toml). It runs outside CI, because on some samples the triangle runs for many minutes.
 
 ## Model
 
@@ -118,8 +118,9 @@ The project needs ngspice (45 here), Python 3.11 with pytest, NumPy and matplotl
 | `make crossings` | runs each block's testbench listed in scripts/crossings.py at the five crossings and writes doc/crossings_table.rst |
 | `make spread` | the cutoff's ratio between the ff and ss processes at 27 C, by term, from block runs, the model and the trim bench; adds a column named LABEL to doc/spread_table.rst |
 | `make thd-sweep` | THD against amplitude on the model at codes 0, 12 and 63 at the three corners, with the transistor figure at 100 mVpp; writes build/thd-sweep/thd.json and doc/thd_sweep_table.rst |
+| `make cell-samples` | the cell bench on 30 mismatch samples at tt_027C_1v80, printing each sample's Vc code and error after trim, into build/cell-samples |
 | `make trim-yield` | the production trim on 10,000 model samples; writes build/trim-yield/yield.json and doc/trim_yield_table.rst |
-| `make plots` | the datasheet's plots in doc/plots/ and its tables in doc/datasheet_tables.rst, from build/signoff/tomsqrtlowpass after a full run and from the THD sweep |
+| `make plots` | the datasheet's plots in doc/plots/ and its tables in doc/datasheet_tables.rst, from build/signoff/tomsqrtlowpass after a full run, the THD sweep and build/cell-samples |
 | `bash .ci/run` | what CI runs: installs what is missing, then `make test` |
 
 ## Repository
