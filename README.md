@@ -100,7 +100,7 @@ Every row of the specification and the project's own rows, from the last full si
 | step0_swing | min 90, max 110 | mV | 0.0024 to 134 | not required | not required | missed |
 | servo_lift | min -0.5, max 0.5 | % | -1.122 to 3.201 | -1.287 to 2.314 | -1.304 to 3.926 | missed |
 
-Figures from the full sign-off run of `.ci/run` on a clean clone of commit 2cc59d5 on 2026-12-24 (03:32 to 03:52 UTC, with a copy of shared/ beside it and an empty HOME, 20 min 6 s for both configurations on 8 cores with nothing else running), every figure on the extracted core: gm_core alone, extracted from its layout with its capacitance (configured in values.csv); gm_core extracted from its layout with its capacitance, the other blocks from their schematics (schematic in values.csv). The main run `make` (every bench at tt_027C_1v80 in one `signoff sim` call on 8 cores) took MAKE_TIME on the same clone right after it.
+Figures from the full sign-off run of `.ci/run` on a clean clone of commit 2cc59d5 on 2026-12-24 (03:32 to 03:52 UTC, with a copy of shared/ beside it and an empty HOME, 20 min 6 s for both configurations on 8 cores with nothing else running), every figure on the extracted core: gm_core alone, extracted from its layout with its capacitance (configured in values.csv); gm_core extracted from its layout with its capacitance, the other blocks from their schematics (schematic in values.csv). The main run `make` (every bench at tt_027C_1v80 in one `signoff sim` call on 8 cores) took 12 min 8 s on the same clone right after it, printed the whole table and ended with "missed rows at tt_027C_1v80: step0_overshoot, step0_swing, servo_lift" and a non-zero exit.
 
 Only rows printed as met are met. The rows that miss stand in signoff/pending, which CI prints, each with its best figure and the note in doc/ that records its attempts, together with the open design items of the review. The three planted faults were caught in the run: the servo input filter bypassed (row stopband, 18.7 to 19.4 dB), the integ copy of cell C drawn twice its size (row fc_typical, 1.96 MHz; in an earlier hand run of the model bench on the patched copy at tt, on the design before the converters were widened, the model's cutoff moved from 1.034 to 2.155 MHz, its static Q from 0.60 to 0.89 and V1's DC level from 661 to 543 mV) and a gate drawn on the wrong net in the core (LVS). Design failures met so far are described in doc/, the review table is doc/design_review.rst, the headroom table doc/headroom.rst, the crossings doc/crossings.rst and the spread of the cutoff between the processes doc/spread_table.rst.
 
