@@ -36,7 +36,9 @@ def main(config, corner, benches):
 
     print()
     if header:
-        print("\n".join(header + ["| " + match[1] + " |" + row.split("|", 2)[2] for match, row in zip(judged, rows)]))
+        # the first cell is the row's description, which may hold escaped pipes
+        cells = [re.split(r"(?<!\\)\|", row, maxsplit=2)[2] for row in rows]
+        print("\n".join(header + ["| " + match[1] + " |" + rest for match, rest in zip(judged, cells)]))
     print()
     if missed:
         print("missed rows at " + corner + ": " + ", ".join(missed))
