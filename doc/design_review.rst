@@ -497,7 +497,7 @@ The change that feeds the trimdac from ti1 in test mode, holds the sink referenc
      - moderate
      - Checked in the macro's test-mode bench, which prints io against I2
      - test_balance block bench at ss_000C_1v71
-     - io reads 0.32% above I1 at tt over the whole triangle (test_balance block bench, schematic); its ss figure is in the crossings table
+     - io stays 0.17 to 0.45% above I1 over the whole triangle at the five crossings, ss_000C_1v71 among them, and what stays in the bottom diode drifts by at most 1.1 nA over a triangle (test_balance block bench in make crossings, schematic)
    * - R28
      - At ff_070C_1v89 and I2 = 0 the ix node sits 0.19 to 0.25 V above vss, which may leave the new cascode on xmsm without saturation margin, so the copy moves by about 5 nA over the low end
      - moderate

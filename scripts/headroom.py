@@ -67,7 +67,7 @@ def deck(name, process, temp, vdd, tune, fine, offset_mv, test_mode):
     buffer = "@m.xf.xdut.xbuf.xms.msky130_fd_pr__pfet_01v8_lvt"
     probes["buffer_vds"] = f"{buffer}[vds]"
     probes["buffer_vdsat"] = f"{buffer}[vdsat]"
-    for node in ("io_a", "iob", "ioc"):
+    for node in ("ioa", "iob", "ioc"):
         probes[f"top_{node}"] = f"v(xf.xdut.{node})"
 
     # the three-stage loop and the servo make the operating point solver fall back at some
@@ -112,7 +112,7 @@ def summary(values):
     row["vds match"] = max(abs(values[f"{cell}_{first}_vds"] - values[f"{cell}_{second}_vds"])
                            for cell in CELLS for first, second in MATCHED.items())
     row["ic"] = [inversion(values[f"{cell}_xmt1_gm"], values[f"{cell}_xmt1_id"]) for cell in CELLS]
-    row["io headroom"] = min(values["vdd"] - values[f"top_{node}"] for node in ("io_a", "iob", "ioc"))
+    row["io headroom"] = min(values["vdd"] - values[f"top_{node}"] for node in ("ioa", "iob", "ioc"))
     row["buffer source"] = values["buffer_vds"] - values["buffer_vdsat"]
     return row
 
