@@ -525,6 +525,6 @@ The change that feeds the trimdac from ti1 in test mode, holds the sink referenc
    * - R32
      - The model must carry the offset, or its code 0 cutoff moves by about 3.5%
      - minor
-     - The model's cell grid feeds isk at io less the offset that the dac run measures at mid-scale fine
+     - The offset sits in each cell, so the model's cell grid, which runs gm_core itself, carries it with no model parameter
      - model bench (model_agreement)
-     - model_agreement -0.32, +2.34 and -1.35% at tt, ss and ff (model bench, extracted core, sign-off run of commit fa2b53a); the cell grid now runs on the core with its own offset device
+     - model_agreement -0.32, +2.34 and -1.35% at tt, ss and ff (model bench, extracted core, sign-off run of commit fa2b53a); the cell grid runs on the core with its own offset device

@@ -57,8 +57,7 @@ op
 let io = i(vioa)
 let icm = i(vicm)
 let iz = i(vioz)
-let isk = i(visk)
-print io icm iz isk
+print io icm iz
 {taps}
 .endc
 """
@@ -66,7 +65,7 @@ print io icm iz isk
 
 def run_dacs(run):
     settings = [(12, fine) for fine in DAC_FINE] + [(tune, 8) for tune in DAC_TUNE if tune != 12]
-    result = {"settings": settings, "io": [], "icm": [], "iz": [], "isk": []}
+    result = {"settings": settings, "io": [], "icm": [], "iz": []}
     for index, (tune, fine) in enumerate(settings):
         taps = ""
         if index == 0:
@@ -74,7 +73,7 @@ def run_dacs(run):
             taps += "\nprint " + " ".join(f"tap{code}" for code in range(32))
         name = f"model_dac_{tune}_{fine}"
         found = run(name, DAC_DECK.format(pins=code_pins(tune, fine, 0), taps=taps))
-        for key in ("io", "icm", "iz", "isk"):
+        for key in ("io", "icm", "iz"):
             if key not in found:
                 raise RuntimeError(f"{name} printed no {key}")
             result[key].append(found[key][-1])
@@ -120,7 +119,7 @@ save i(vix) i(vaoa) i(vaob) i(vaobq) i(vaoc)
 CELL_SWEEP = """alter iioa dc={io}
 alter iiob dc={io}
 alter iioc dc={io}
-alter iisk dc={isk}
+alter iisk dc={io}
 alter vvc dc={vc}
 alter fixs gain={scale}
 tran {step} {ramp} 0 {step}
@@ -138,15 +137,15 @@ IX_RAMP = 1e-3
 IX_TOP = 12e-6
 
 
-def run_cells(run, folder, io_list, vc_list, v1, v2, sink_offset=0.0, tag="model_cells"):
-    """One-way output of each cell against ix at every io and vc of the lists, the sink reference sink_offset below io."""
+def run_cells(run, folder, io_list, vc_list, v1, v2, tag="model_cells"):
+    """One-way output of each cell against ix at every io and vc of the lists."""
     # ix reaches 12 io, or the 12 uA past the test triangle's top, so low codes keep their resolution
     sweeps = []
     step = IX_RAMP / (IX_POINTS - 1)
     for i, io in enumerate(io_list):
         top = min(IX_TOP, 12 * io)
         for j, vc in enumerate(vc_list):
-            sweeps.append(CELL_SWEEP.format(io=f"{io:.6e}", isk=f"{io - sink_offset:.6e}", vc=f"{vc:.6f}", step=f"{step:.6e}", ramp=f"{IX_RAMP:.6e}",
+            sweeps.append(CELL_SWEEP.format(io=f"{io:.6e}", vc=f"{vc:.6f}", step=f"{step:.6e}", ramp=f"{IX_RAMP:.6e}",
                                             scale=f"{top / IX_TOP:.6e}", file=f"{tag}_{i}_{j}.txt"))
     run(tag, CELL_DECK.format(v1=f"{v1:.6f}", v2=f"{v2:.6f}", ramp=f"{IX_RAMP:.6e}", top=f"{IX_TOP:.6e}",
                               sweeps="".join(sweeps)))

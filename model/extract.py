@@ -22,10 +22,8 @@ def extract(run, folder, settings=((12, 8, 16),), noise=True):
     # a first open-loop pass at a guessed point gives vcm and vcp for the cell and replica runs
     first = blocks.run_paths(run, folder, 12, 8, 16, GUESS_V1, 0.0, "model_paths_guess")
     vcm = first["vcm"]
-    # isk against io as the idac makes them at mid-scale trim, for every io of the grid
-    mid = dacs["settings"].index((12, 8))
     cells = blocks.run_cells(run, folder, cell_currents(dacs), [dacs["vc"][code] for code in CELL_VC_CODES],
-                             vcm + GUESS_V1, vcm, sink_offset=dacs["io"][mid] - dacs["isk"][mid])
+                             vcm + GUESS_V1, vcm)
     replica = blocks.run_replica(run, folder, first["vcp"], vcm)
 
     params = {"dacs": dacs, "cells": cells, "replica": replica, "paths": []}
