@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -5,17 +6,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import spicerun
 
-# offset loop settles with a time constant near 60 us at code 12; the run covers its
-# release 28 us after the supply ramp and seven time constants after that, with room for
-# a large sample whose integrator slews before it settles
-SETTLED = 560e-6
+# code 12 unless a row names another
+TUNE = float(os.environ.get("SIGNOFF_TUNE", "12"))
+if TUNE != int(TUNE) or not 0 <= TUNE <= 63:
+    raise SystemExit(f"tuning code {TUNE} is not a code")
+TUNE = int(TUNE)
 
+# the offset loop's time constant is near 60 us at code 12 and follows 1/sqrt(tune + 2), since
+# fu / f0 is fixed; the run covers its release 28 us after the supply ramp and nine time constants
+# after that, with room for a large sample whose integrator slews before it settles
+SETTLED = max(560e-6, 28e-6 + 9 * 60e-6 * (14 / (TUNE + 2)) ** 0.5)
+
+# steps of 1 us resolve the servo's settling
 LEVEL = f"""vvdd vdd 0 pwl(0 0 10u {{vdd}})
 vsig sig 0 0
-xf vdd out vcm sig ti1 ti2 tio filter_copy tune=12
+xf vdd out vcm sig ti1 ti2 tio filter_copy tune={TUNE}
 .control
 save v(out) v(vcm) {spicerun.SERVO_SOURCE.format(copy="xf")} {spicerun.SERVO_SINK.format(copy="xf")}
-tran 50n {SETTLED} 0 100n uic
+tran 50n {SETTLED} 0 1u uic
 let level = v(out) - v(vcm)
 let servo = {spicerun.servo_current("xf")}
 meas tran final avg level from={SETTLED - 20e-6} to={SETTLED}
@@ -25,11 +33,11 @@ print final correction early
 .endc
 """
 
-GAIN = """vvdd vdd 0 {vdd}
+GAIN = f"""vvdd vdd 0 {{vdd}}
 vlow low 0 0
 vhigh high 0 10m
-xa vdd outa vcma low ti1a ti2a tioa filter_copy tune=12
-xb vdd outb vcmb high ti1b ti2b tiob filter_copy tune=12
+xa vdd outa vcma low ti1a ti2a tioa filter_copy tune={TUNE}
+xb vdd outb vcmb high ti1b ti2b tiob filter_copy tune={TUNE}
 .tran 100n 20u
 .meas tran level avg par('v(outa)-v(vcma)') from=15u to=20u
 .meas tran shift avg par('v(outb)-v(outa)') from=15u to=20u
