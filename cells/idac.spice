@@ -12,7 +12,7 @@ xtail tail bias_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.
 xcomp casc vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends idac_amp
 
-.subckt idac vdd vss iu tune5 tune4 tune3 tune2 tune1 tune0 ioa iob ioc ios icm ioz
+.subckt idac vdd vss iu tune5 tune4 tune3 tune2 tune1 tune0 ioa iob ioc ios icm ioz cap
 
 * code inverters, minimum size
 xinv5_a_n tune5_b tune5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,6 +1,6 @@
 * sqlaw: square-law converters and the vcm replica
 
-.subckt sqlaw vdd vss vcp in v1 v2 vcm ixa ixb ixc
+.subckt sqlaw vdd vss vcp in v1 v2 vcm ixa ixb ixc cap
 * converters, beta about 19 uA/V2, so vcm sits about 0.16 V above vt at code 12
 * w = 2 cuts the kit's narrow-width spread of beta from ss to ff to 1.04 (1.10 at w = 0.86)
 * l = 10 keeps beta, and with it the current swing at code 63: at l = 4 the top of the
@@ -16,10 +16,23 @@ xpud dus du vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=
 xpudk du vcp dus vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xpuc cus du vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpuck ixa vcp cus vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* the i1 cascodes lose three quarters of their width at codes 38 and up (cap high), so the diode
+* runs out of vsd and i1 stops near 2 io. past that cell c's output falls at ss 0 C, and with v1 at
+* the rail v2 stayed below the input. below code 38 they keep their full width, since the same stop
+* at code 12 cost 3 dB of thd
 xp1d d1s d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1dk d1 vcp d1s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xp1dk d1 vcp d1s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1dw d1 vcpw d1s vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xp1c c1s d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1ck ixc vcp c1s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xp1ck ixc vcp c1s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1cw ixc vcpw c1s vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* vcpw follows vcp below code 38 and sits at vdd above it
+xcap_inv_n cap_b cap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap_inv_p cap_b cap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpass_n vcpw cap_b vcp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpass_p vcpw cap vcp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull vcpw cap_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp2d d2s d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2dk d2 vcp d2s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xp2c c2s d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -5,11 +5,11 @@
 * bias and tuning currents
 xbias vdd vss iref vbp itrim bias
 xtrimdac vdd vss iin iu fine3 fine2 fine1 fine0 trimdac
-xidac vdd vss iu tune5 tune4 tune3 tune2 tune1 tune0 ioa iob ioc isk vcm ioz idac
+xidac vdd vss iu tune5 tune4 tune3 tune2 tune1 tune0 ioa iob ioc isk vcm ioz cap idac
 xvcdac vdd vss vbp vc4 vc3 vc2 vc1 vc0 vc vcdac
 
 * converters, cells and integrators
-xsqlaw vdd vss vcp in v1 v2 vcm ixa ixb ixc sqlaw
+xsqlaw vdd vss vcp in v1 v2 vcm ixa ixb ixc cap sqlaw
 xtmux vdd vss tm itrim iin ixa oa_int ti1 ti2 tio ix_a o_a tmux
 xgm_core vdd vss vc isk vcp ioa ix_a o_a iob ixb v1 v2 ioc ixc oc gm_core
 xinteg vdd vss vcp oa_int oc v1 v2 integ

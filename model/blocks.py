@@ -44,7 +44,7 @@ iref iref 0 1u
 {pins}
 xbias vdd 0 iref vbp itrim bias
 xtrimdac vdd 0 itrim iu f3 f2 f1 f0 trimdac
-xidac vdd 0 iu t5 t4 t3 t2 t1 t0 ioa iob ioc isk icm ioz idac
+xidac vdd 0 iu t5 t4 t3 t2 t1 t0 ioa iob ioc isk icm ioz cap idac
 vioa ioa 0 1.0
 viob iob 0 1.0
 vioc ioc 0 1.0
@@ -170,11 +170,11 @@ iref iref 0 1u
 {pins}
 xbias vdd 0 iref vbp itrim bias
 xtrimdac vdd 0 iin iu f3 f2 f1 f0 trimdac
-xidac vdd 0 iu t5 t4 t3 t2 t1 t0 ioa_d iob ioc isk vcm_d ioz idac
+xidac vdd 0 iu t5 t4 t3 t2 t1 t0 ioa_d iob ioc isk vcm_d ioz cap idac
 vaioa ioa_d ioa 0
 vaicm vcm_d vcm 0
 xvcdac vdd 0 vbp c4 c3 c2 c1 c0 vc vcdac
-xsqlaw vdd 0 vcp in g1 g2 vcm ixa_s ixb_s ixc_s sqlaw
+xsqlaw vdd 0 vcp in g1 g2 vcm ixa_s ixb_s ixc_s cap sqlaw
 vaixa ixa_s ixa 0
 vaixb ixb_s ixb 0
 vaixc ixc_s ixc 0
@@ -419,7 +419,7 @@ vixb ixb 0 0.5
 vixc ixc 0 0.5
 iicm 0 vcmx pwl(0 {low} {ramp} {high})
 vaicm vcmx vcm 0
-xsqlaw vdd 0 vcp in g1 g2 vcm ixa ixb ixc sqlaw
+xsqlaw vdd 0 vcp in g1 g2 vcm ixa ixb ixc 0 sqlaw
 .control
 set wr_singlescale
 set wr_vecnames

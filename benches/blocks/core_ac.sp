@@ -11,7 +11,7 @@ iicm vdd vcm {icmv}
 ein inx 0 vcm 0 1
 vin inx ins dc 0 ac 1
 rin ins in 1k
-xsq vdd 0 vcp in v1 v2 vcm ixa ixb ixc sqlaw
+xsq vdd 0 vcp in v1 v2 vcm ixa ixb ixc 0 sqlaw
 xgm vdd 0 vc isk vcp ioa ixa oa iob ixb v1 v2 ioc ixc oc gm_core
 xint vdd 0 vcp oa oc v1 v2 integ
 .control

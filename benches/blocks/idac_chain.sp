@@ -4,7 +4,7 @@ vvss vss 0 0
 Iref iref 0 DC 1u
 xbias vdd vss iref vbp itrim bias
 xtrimdac vdd vss itrim iu fine3 fine2 fine1 fine0 trimdac
-xidac vdd vss iu tune5 tune4 tune3 tune2 tune1 tune0 ioa iob ioc ios icm ioz idac
+xidac vdd vss iu tune5 tune4 tune3 tune2 tune1 tune0 ioa iob ioc ios icm ioz cap idac
 
 * ioa at the compliance limit, iob at the bottom of the cell window
 etop top 0 vdd 0 1

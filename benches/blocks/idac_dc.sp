@@ -2,7 +2,7 @@ idac block testbench
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 Iiu iu 0 DC 1.02u
-xidac vdd vss iu tune5 tune4 tune3 tune2 tune1 tune0 ioa iob ioc ios icm ioz idac
+xidac vdd vss iu tune5 tune4 tune3 tune2 tune1 tune0 ioa iob ioc ios icm ioz cap idac
 
 * mode 0: ioa at vdd - 0.25 V, iob at 0.9 V, ioc into its diode stack
 * mode 1: iob and ioc forced to the ioa level for the compliance sweep

@@ -11,7 +11,7 @@ ein inx 0 vcm 0 1
 vin inx in dc 0 ac 1
 ev1 v1 0 vcm 0 1
 ev2 v2 0 vcm 0 1
-xdut vdd 0 vcp in v1 v2 vcm ixa ixb ixc sqlaw
+xdut vdd 0 vcp in v1 v2 vcm ixa ixb ixc 0 sqlaw
 
 * the cells' inputs sit near 0.6 V
 vixa ixa 0 0.6

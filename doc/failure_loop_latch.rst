@@ -1,0 +1,92 @@
+Loop latched with v1 at the supply
+==================================
+
+Symptom
+-------
+
+At ss_000C_1v71, tuning code 63, with the slow process's trim codes (Vc 13,
+fine 15), the filter came up after a 1 ms supply ramp with v1 at 1.68 V, the
+servo's state at 0.020 V against 0.344 V and out - vcm 23.9 mV below its level
+after a 10 us ramp, and it stayed there to the end of the run, 2.5 ms after the
+ramp (recovery bench, extracted core, `signoff sim` at ss_000C_1v71, tune=63,
+on the design before the fix). A 10 us input excursion of +400 mV left the
+part in the same state (-23.8 mV). +200 mV came back only after 160 us, with
+v1 resting for about 100 us near 1.44 V, and -200 and -400 mV came back at
+once. In that state the filter passes no signal.
+
+Cause
+-----
+
+With v1 forced by a source and the rest of the filter running (hand runs of
+a slow v1 ramp, schematic), v2 settles where cell C's output meets the 3:2 sink of cell B.
+At ss_000C_1v71, code 63, Vc 13, fine 15, v2 rose with v1 only to 0.810 V at
+v1 = 1.07 V (I1 = 8.9 uA, 1.5 Io) and fell to 0.713 V at v1 = 1.69 V
+(I1 = 18.8 uA), below the input's 0.735 V. Over that range cell C's io node
+rose from 1.55 to 1.65 V, within 60 mV of the 1.71 V supply, which leaves the
+idac's output no headroom, so cell C's I3 stopped growing while its Ix/2 copy
+did not. Past
+v1 = 1.44 V, v2 therefore sat below the input, integrator 1 charged v1 further
+and the servo, which raises v1 to raise v2, ran its state to the rail. In the
+same sweep at tt_027C_1v80 code 63 and at codes 0 and 12 at ss_000C_1v71, I1
+stopped rising first (the I1 diode runs out of source-drain voltage on its vcp
+cascode, near 12 Io at code 0 and 6.7 Io at code 12 at ss), and v2 stayed at
+or above 0.508, 0.572 and 0.856 V, above the input.
+
+On the 1 ms ramp, the servo's hold ended about 0.3 ms into the ramp with vdd
+near 0.5 V. Its state then ran to the rail while the filter could not follow,
+v1 reached the supply at about 0.6 ms, and at code 63 at ss the part never left
+that state (hand run, extracted core, same codes).
+
+Fix
+---
+
+Two changes remove the state and the windup.
+
+1. At codes 38 and up the I1 copy's cascodes keep a quarter of their width
+   (w=2 of 8). The I1 diode then runs out of source-drain voltage near 2 Io,
+   so I1 stops at 11.2 uA at ss_000C_1v71 code 63, and v2 at v1 = 1.6 V is
+   0.803 V, 68 mV above the input (hand run, extracted core). Below code 38
+   the cascodes keep their full width.
+2. The servo's hold waits for the supply. A pfet_01v8_lvt and an
+   nfet_01v8_lvt diode in series from vdd must carry about 40 nA before the
+   release delay and the early phase may start, which happens at 1.45, 1.30
+   and 1.13 V at ss 0 C, tt 27 C and ff 70 C on a 1 ms ramp (servo_supply
+   block bench, schematic). The release follows 26 to 32 us later.
+
+After both, the 1 ms ramp at ss_000C_1v71 code 63 left the servo's state at
+0.322 V (0.344 V settled) at the ramp's end, and the output came within 5 mV of
+its level 117 us after it. At tt_027C_1v80 code 12 it was there at the ramp's
+end (hand runs, extracted core).
+
+Attempts
+--------
+
+1. All I1 cascodes at w=4 of 8, at every code: I1 stopped at 15.3 uA at
+   ss_000C_1v71 code 63, where v2 was only 25 mV above the input.
+2. All I1 cascodes at w=2 or w=3, at every code: 68 and 45 mV above the
+   input at code 63, but the stop lay inside the code 12 swing, and THD at
+   code 12 with mid-scale trim fell from -40.2 to -37.0 (w=2) and -38.9 dBc
+   (w=3) at ss_000C_1v71, and to -38.7 dBc at tt_027C_1v80 (w=2). At code 0
+   the step's overshoot fell from 3.5 to 1.8% at tt, because the stop lay
+   near its top (step bench, hand runs, extracted core).
+3. The cascodes switched by the tuning code, kept: THD at code 12 with
+   mid-scale trim -40.2 dBc at ss_000C_1v71 and the cutoff at code 12
+   1.024 MHz at tt_027C_1v80 (1.022 before), from hand runs on the extracted
+   core. With this alone the recovery bench met both rows at the three
+   corners, but the output reached its level 0.80 to 1.24 ms after the end of
+   the 1 ms ramp at ss_000C_1v71 and 0.10 to 0.60 ms at tt and ff, because
+   the servo's state still ran to its rail on the ramp.
+
+Open
+----
+
+On sample 14 of the offset bench at code 0 at tt_027C_1v80 (mid-scale codes),
+v1 rose from 0.59 to 1.21 V between 20 and 40 us after the start, still inside
+the servo's hold, while v2 fell from 0.440 to 0.411 V against an input of
+0.443 V and I1 reached its stop at 623 nA (4.4 Io). On that part cell C's output
+falls as I1 grows past about 1.8 Io, so the loop has no state with v2 at the
+input. The servo, released at about 40 us, ran its state from 0.296 to 0.071 V
+by 1.5 ms without moving v2, and the offset read -33.2 mV (hand run and
+offset bench, extracted core). Which of the sample's devices bends cell C's
+law was not traced. The change does not reach it, and the row stands in the
+pending list.
