@@ -528,3 +528,61 @@ The change that feeds the trimdac from ti1 in test mode, holds the sink referenc
      - The offset sits in each cell, so the model's cell grid, which runs gm_core itself, carries it with no model parameter
      - model bench (model_agreement)
      - model_agreement -0.32, +2.34 and -1.35% at tt, ss and ff (model bench, extracted core, sign-off run of commit fa2b53a); the cell grid runs on the core with its own offset device
+
+Review of the latch change
+--------------------------
+
+The change that stops I1 near 2 Io from code 38 up and holds the servo until the supply is up was reviewed once by reading and hand calculation, by a reviewer that had no part in it and had only the specification, the plan and a description of the change. Row R33 is the fault itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 16 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R33
+     - ss_000C_1v71, code 63: v1 at the rail leaves v2 below the input after a 1 ms ramp or a +400 mV excursion
+     - serious
+     - I1 stops near 2 Io from code 38 up; servo held until the supply detector lets go
+     - recovery bench
+     - Met at the three corners, within 0.003 mV of the level after a 10 us ramp (recovery bench, signoff sim, extracted core); see the note on the loop latch
+   * - R34
+     - A 1 ms overload of 200 mV at ss_000C_1v71 code 63 runs the servo's state to its rail, and it unwinds at about 0.4 mV/us, about 1 to 1.6 ms against the plan's 80 us
+     - serious
+     - The plan's windup measures (hold while a cell clamps or I1 is at its stop, state clamp, bounded slew); not built
+     - the plan's overload bench, not built
+     - Open, in pending under review-overload
+   * - R35
+     - With the input held at vcm + 50 mV at ss_000C_1v71 code 63, v2 at the I1 stop (0.803 V) is only 18 mV above it, about a sigma of cell C's copy mismatch
+     - serious
+     - Headroom for cell C's Io source, or the hold of R34
+     - recovery bench with the input held off vcm, on mismatch samples
+     - Open, in pending under review-latch-margin
+   * - R36
+     - The offset at code 0 fails its row on a sample with no normal state
+     - serious
+     - A cell whose copy error scales its output (finding 23)
+     - offset bench at code 0, 30 samples (row offset_codes)
+     - Confirmed: -44.6 to +37.3 mV at mean -/+ 3 sigma at code 0 (-9.8 to +8.6 mV at code 63); in pending
+   * - R37
+     - A fixed detector threshold (1.45 V at ss 0 C) releases the servo before cell C can follow at code 63, so ramps slower than about 6 ms wind it up again, and so does a dip to 1.5 to 1.65 V
+     - moderate
+     - Release on the loop's readiness rather than on a voltage
+     - recovery bench with slower ramps, not built
+     - Open, in pending under review-slow-ramp
+   * - R38
+     - The recovery bench would pass a design whose servo winds up, since it reads the level 2.5 ms later and never holds the input off vcm or runs codes 37 and 38
+     - moderate
+     - The bench prints each recovery time; rows on time come with the overload bench
+     - recovery bench
+     - On the design before the change the bench failed at ss code 63 (-23.9 mV after the ramp, -23.8 mV after +400 mV); recovery times are in the datasheet
+   * - R39
+     - At code 38 (Icm = 0.5 Io) the +50 mV input drives I1 to 1.5 to 1.7 Io, close to the new stop
+     - minor
+     - Move the switch to a higher code after checking codes 38 to 47 at the full width
+     - step and thd at codes 37 and 38, not run
+     - Open, in pending under review-code38

@@ -51,12 +51,16 @@ Two changes remove the state and the windup.
    nfet_01v8_lvt diode in series from vdd must carry about 40 nA before the
    release delay and the early phase may start, which happens at 1.45, 1.30
    and 1.13 V at ss 0 C, tt 27 C and ff 70 C on a 1 ms ramp (servo_supply
-   block bench, schematic). The release follows 26 to 32 us later.
+   block bench, schematic), and between 1.13 and 1.45 V at the crossings. The
+   release follows 22 to 36 us later.
 
 After both, the 1 ms ramp at ss_000C_1v71 code 63 left the servo's state at
 0.322 V (0.344 V settled) at the ramp's end, and the output came within 5 mV of
 its level 117 us after it. At tt_027C_1v80 code 12 it was there at the ramp's
-end (hand runs, extracted core).
+end (hand runs, extracted core). The recovery bench then met its two rows at
+the three corners and codes 0, 12 and 63, within 0.003 mV, with the output back
+within 5 mV 0.4 to 121 us after each excursion (signoff sim at each corner on
+commit 10b2b2d, extracted core).
 
 Attempts
 --------
