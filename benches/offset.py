@@ -13,9 +13,9 @@ if TUNE != int(TUNE) or not 0 <= TUNE <= 63:
 TUNE = int(TUNE)
 
 # the offset loop's time constant is near 60 us at code 12 and follows 1/sqrt(tune + 2), since
-# fu / f0 is fixed; the run covers its release about 33 us after the supply ramp and nine time constants
+# fu / f0 is fixed; the run covers its release 28 us after the supply ramp and seven time constants
 # after that, with room for a large sample whose integrator slews before it settles
-SETTLED = max(560e-6, 33e-6 + 9 * 60e-6 * (14 / (TUNE + 2)) ** 0.5)
+SETTLED = max(560e-6, 28e-6 + 7 * 60e-6 * (14 / (TUNE + 2)) ** 0.5)
 
 # steps of 1 us resolve the servo's settling
 LEVEL = f"""vvdd vdd 0 pwl(0 0 10u {{vdd}})

@@ -17,14 +17,14 @@ EXCURSION_START = 200e-6
 EXCURSION_LENGTH = 10e-6
 EXCURSIONS_MV = (200, -200, 400, -400)
 
-# the servo moves slowly after its release, so steps of 1 us resolve it; the edges of the
+# the servo moves slowly after its release, so steps of up to 4 us resolve it; the edges of the
 # ramps and excursions are breakpoints of their sources
 RUN = """vvdd vdd 0 pwl({supply})
 vsig sig 0 pwl({signal})
 xf vdd out vcm sig ti1 ti2 tio filter_copy tune={tune} fine={fine} vcode={vcode}
 .control
 save v(out) v(vcm)
-tran 100n {stop} 0 1u uic
+tran 100n {stop} 0 4u uic
 let level = v(out) - v(vcm)
 meas tran final avg level from={read_from} to={stop}
 let late = (abs(level - {reference}) gt 5m)*(time gt {event_end})

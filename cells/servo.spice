@@ -100,17 +100,6 @@ xbias_cascode_n bias_cascode iz vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 nf=1
 xbias_cascode_b bias_cascode bias_cascode bias_cascode_mid bias_cascode_mid sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbias_cascode_a bias_cascode_mid bias_cascode_mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* supply detector, low once an lvt pmos and an lvt nmos diode in series carry about 40 nA, so the
-* hold ends only with the supply near 1.3 V. on a 1 ms ramp the delay alone ended with vdd near 0.5 V,
-* and the state ran to its rail before the cells could follow
-xsupply_p supply_mid supply_mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsupply_n supply_mid supply_mid vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsupply_copy supply_low supply_mid vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsupply_ref supply_low vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* while the supply is low, both delays are cleared as in test mode
-xclear_supply delay supply_low vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclear_supply_early early_ramp supply_low vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * release delay, 1/40 of the bias unit into 1.1 pF
 xdelay_bias1 delay_mid vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdelay_bias2 delay vbp delay_mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

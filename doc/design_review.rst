@@ -532,7 +532,7 @@ The change that feeds the trimdac from ti1 in test mode, holds the sink referenc
 Review of the latch change
 --------------------------
 
-The change that stops I1 near 2 Io from code 38 up and holds the servo until the supply is up was reviewed once by reading and hand calculation, by a reviewer that had no part in it and had only the specification, the plan and a description of the change. Row R33 is the fault itself.
+The change that stops I1 near 2 Io from code 38 up, with a supply detector on the servo's hold that was later taken out, was reviewed once by reading and hand calculation, by a reviewer that had no part in it and had only the specification, the plan and a description of the change. Row R33 is the fault itself.
 
 .. list-table::
    :header-rows: 1
@@ -547,7 +547,7 @@ The change that stops I1 near 2 Io from code 38 up and holds the servo until the
    * - R33
      - ss_000C_1v71, code 63: v1 at the rail leaves v2 below the input after a 1 ms ramp or a +400 mV excursion
      - serious
-     - I1 stops near 2 Io from code 38 up; servo held until the supply detector lets go
+     - I1 stops near 2 Io from code 38 up
      - recovery bench
      - Met at the three corners, within 0.003 mV of the level after a 10 us ramp (recovery bench, signoff sim, extracted core); see the note on the loop latch
    * - R34
@@ -573,13 +573,13 @@ The change that stops I1 near 2 Io from code 38 up and holds the servo until the
      - moderate
      - Release on the loop's readiness rather than on a voltage
      - recovery bench with slower ramps, not built
-     - Open, in pending under review-slow-ramp
+     - The detector was taken out, since the operating point at ss no longer converged with it (note on the loop latch); the windup on slow ramps is open, in pending under review-slow-ramp
    * - R38
      - The recovery bench would pass a design whose servo winds up, since it reads the level 2.5 ms later and never holds the input off vcm or runs codes 37 and 38
      - moderate
      - The bench prints each recovery time; rows on time come with the overload bench
      - recovery bench
-     - On the design before the change the bench failed at ss code 63 (-23.9 mV after the ramp, -23.8 mV after +400 mV); recovery times are in the datasheet
+     - On the design before the change the bench failed at ss code 63 (-23.9 mV after the ramp, -23.8 mV after +400 mV); it prints the recovery times, which are in the datasheet
    * - R39
      - At code 38 (Icm = 0.5 Io) the +50 mV input drives I1 to 1.5 to 1.7 Io, close to the new stop
      - minor

@@ -40,27 +40,13 @@ that state (hand run, extracted core, same codes).
 Fix
 ---
 
-Two changes remove the state and the windup.
-
-1. At codes 38 and up the I1 copy's cascodes keep a quarter of their width
-   (w=2 of 8). The I1 diode then runs out of source-drain voltage near 2 Io,
-   so I1 stops at 11.2 uA at ss_000C_1v71 code 63, and v2 at v1 = 1.6 V is
-   0.803 V, 68 mV above the input (hand run, extracted core). Below code 38
-   the cascodes keep their full width.
-2. The servo's hold waits for the supply. A pfet_01v8_lvt and an
-   nfet_01v8_lvt diode in series from vdd must carry about 40 nA before the
-   release delay and the early phase may start, which happens at 1.45, 1.30
-   and 1.13 V at ss 0 C, tt 27 C and ff 70 C on a 1 ms ramp (servo_supply
-   block bench, schematic), and between 1.13 and 1.45 V at the crossings. The
-   release follows 22 to 36 us later.
-
-After both, the 1 ms ramp at ss_000C_1v71 code 63 left the servo's state at
-0.322 V (0.344 V settled) at the ramp's end, and the output came within 5 mV of
-its level 117 us after it. At tt_027C_1v80 code 12 it was there at the ramp's
-end (hand runs, extracted core). The recovery bench then met its two rows at
-the three corners and codes 0, 12 and 63, within 0.003 mV, with the output back
-within 5 mV 0.4 to 121 us after each excursion (signoff sim at each corner on
-commit 10b2b2d, extracted core).
+At codes 38 and up the I1 copy's cascodes keep a quarter of their width (w=2
+of 8). The I1 diode then runs out of source-drain voltage near 2 Io, so I1
+stops at 11.2 uA at ss_000C_1v71 code 63, and v2 at v1 = 1.6 V is 0.803 V,
+68 mV above the input (hand run, extracted core). Below code 38 the cascodes
+keep their full width. The recovery bench then met its two rows at the three
+corners and codes 0, 12 and 63, within 0.003 mV (signoff sim at each corner,
+extracted core).
 
 Attempts
 --------
@@ -76,21 +62,36 @@ Attempts
 3. The cascodes switched by the tuning code, kept: THD at code 12 with
    mid-scale trim -40.2 dBc at ss_000C_1v71 and the cutoff at code 12
    1.024 MHz at tt_027C_1v80 (1.022 before), from hand runs on the extracted
-   core. With this alone the recovery bench met both rows at the three
-   corners, but the output reached its level 0.80 to 1.24 ms after the end of
-   the 1 ms ramp at ss_000C_1v71 and 0.10 to 0.60 ms at tt and ff, because
-   the servo's state still ran to its rail on the ramp.
+   core.
+4. A supply detector in the servo (an lvt pmos and an lvt nmos diode in series
+   that had to carry about 40 nA, at 1.13 to 1.45 V over the corners and
+   crossings) cleared the release delay until the supply was up. The output
+   at ss_000C_1v71 code 63 then reached its level 117 us after the end of a
+   1 ms ramp instead of 1.24 ms. It was taken out, because the operating point
+   no longer converged at ss (gmin and source stepping failed): in the
+   clean-clone CI run of commit 59f5e38 the step bench at ss_000C_1v71 began
+   from ngspice's transient fallback and read 10.4% overshoot and swings of
+   151 and 180 mV at codes 0 and 63, and the trim bench's THD run at the ss
+   trim codes stopped.
 
 Open
 ----
 
+The servo's hold is timed from the supply's first rise. On a 1 ms ramp it
+ended about 0.3 ms into the ramp with vdd near 0.5 V, and the state ran toward
+its rail while the filter could not follow. The output came within 5 mV of its
+level 0.10 to 0.60 ms after the end of the ramp at tt_027C_1v80 and
+ff_070C_1v89 and 0.80 to 1.24 ms after it at ss_000C_1v71 (recovery bench,
+signoff sim, extracted core). 2.5 ms after the ramp it is at its level.
+
 On sample 14 of the offset bench at code 0 at tt_027C_1v80 (mid-scale codes),
 v1 rose from 0.59 to 1.21 V between 20 and 40 us after the start, still inside
 the servo's hold, while v2 fell from 0.440 to 0.411 V against an input of
-0.443 V and I1 reached its stop at 623 nA (4.4 Io). On that part cell C's output
-falls as I1 grows past about 1.8 Io, so the loop has no state with v2 at the
-input. The servo, released at about 40 us, ran its state from 0.296 to 0.071 V
-by 1.5 ms without moving v2, and the offset read -33.2 mV (hand run and
-offset bench, extracted core). Which of the sample's devices bends cell C's
-law was not traced. The change does not reach it, and the row stands in the
-pending list.
+0.443 V and I1 reached its stop at 623 nA (4.4 Io). Sample 21 did the same
+during the ramp itself, with v2 falling from 0.679 to 0.378 V against an input
+of 0.440 V as I1 reached 657 nA. On these parts cell C's output falls as I1
+grows, so the loop has no state with v2 at the input. The servo, released at
+about 40 us, ran its state down without moving v2, and the offsets read -33.2
+and -66.4 mV (hand runs of the samples and offset bench, extracted core).
+Which of the samples' devices bends cell C's law was not traced. The change
+does not reach it, and the row stands in the pending list.

@@ -21,7 +21,7 @@ CROSSINGS = {
 }
 
 BENCHES = ["bias_dc", "trimdac_dc", "idac_dc", "vcdac_dc", "cell_vc", "cell_low", "cell_sink", "test_balance", "sqlaw_beta",
-           "gm_core_dc", "core_ac", "tmux_dc", "buf_tran", "servo_dc", "servo_hold", "servo_supply"]
+           "gm_core_dc", "core_ac", "tmux_dc", "buf_tran", "servo_dc", "servo_hold"]
 
 def run(job):
     bench, crossing = job
