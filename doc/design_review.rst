@@ -545,11 +545,11 @@ The change that stops I1 near 2 Io from code 38 up, with a supply detector on th
      - Covered by
      - Result
    * - R33
-     - ss_000C_1v71, code 63: v1 at the rail leaves v2 below the input after a 1 ms ramp or a +400 mV excursion
+     - ss_000C_1v71, code 63: after a 1 ms ramp or a +400 mV excursion v1 stays at the rail with v2 below the input
      - serious
      - I1 stops near 2 Io from code 38 up
      - recovery bench
-     - Met at the three corners, within 0.003 mV of the level after a 10 us ramp (recovery bench, signoff sim, extracted core); see the note on the loop latch
+     - Met at the three corners (note on the loop latch)
    * - R34
      - A 1 ms overload of 200 mV at ss_000C_1v71 code 63 runs the servo's state to its rail, and it unwinds at about 0.4 mV/us, about 1 to 1.6 ms against the plan's 80 us
      - serious
