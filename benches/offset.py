@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -7,10 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun
 
 # code 12 unless a row names another
-TUNE = float(os.environ.get("SIGNOFF_TUNE", "12"))
-if TUNE != int(TUNE) or not 0 <= TUNE <= 63:
-    raise SystemExit(f"tuning code {TUNE} is not a code")
-TUNE = int(TUNE)
+TUNE = spicerun.tuning_code("12")
 
 # the offset loop's time constant is near 60 us at code 12 and follows 1/sqrt(tune + 2), since
 # fu / f0 is fixed; the run covers its release 28 us after the supply ramp and seven time constants

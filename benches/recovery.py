@@ -52,14 +52,10 @@ def excursion(millivolts):
 
 
 process = os.environ.get("SIGNOFF_PROCESS")
-tune = os.environ.get("SIGNOFF_TUNE")
-if process not in TRIM or tune is None:
-    raise SystemExit(f"no trim codes for process {process!r} or no tuning code ({tune!r})")
+if process not in TRIM:
+    raise SystemExit(f"no trim codes for process {process!r}")
 vcode, fine = TRIM[process]
-tune = float(tune)
-if tune != int(tune) or not 0 <= tune <= 63:
-    raise SystemExit(f"tuning code {tune} is not a code")
-tune = int(tune)
+tune = spicerun.tuning_code()
 
 # level after the 10 us ramp, read as late as the others
 reference, _ = run(f"reference_{tune}", tune, fine, vcode, 10e-6, "0 0", 10e-6 + EXCURSION_START + EXCURSION_LENGTH)

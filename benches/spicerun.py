@@ -63,6 +63,17 @@ def servo_current(copy):
     return f"({SERVO_SOURCE.format(copy=copy)} - {SERVO_SINK.format(copy=copy)})"
 
 
+def tuning_code(default=None):
+    """The tuning code that the row names through SIGNOFF_TUNE, or default."""
+    text = os.environ.get("SIGNOFF_TUNE", default)
+    if text is None:
+        raise SystemExit("no tuning code (SIGNOFF_TUNE)")
+    code = float(text)
+    if code != int(code) or not 0 <= code <= 63:
+        raise SystemExit(f"tuning code {text} is not a code")
+    return int(code)
+
+
 def one(found, name, deck):
     if name not in found:
         raise SimulationError(f"{deck} printed no {name}")

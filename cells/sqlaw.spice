@@ -18,8 +18,8 @@ xpuc cus du vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=
 xpuck ixa vcp cus vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 * the i1 cascodes lose three quarters of their width at codes 38 and up (cap high), so the diode
 * runs out of vsd and i1 stops near 2 io. past that cell c's output falls at ss 0 C, and with v1 at
-* the rail v2 stayed below the input. below code 38 they keep their full width, since the same stop
-* at code 12 cost 3 dB of thd
+* the rail v2 would sit below the input. below code 38 they keep their full width, because a stop
+* inside the code 12 swing costs about 3 dB of thd
 xp1d d1s d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp1dk d1 vcp d1s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp1dw d1 vcpw d1s vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -114,7 +114,7 @@ Electrical characteristics
 
 The table gives each row of the specification over the three sign-off corners tt_027C_1v80, ss_000C_1v71 and ff_070C_1v89. Rows with several figures at one corner (tuning codes 0, 12 and 63, supplies or samples) count every figure in min and max.
 
-Row offset is read at tuning code 12 with mid-scale trim, on 30 mismatch samples at tt_027C_1v80. The project's row offset_codes holds the same limit at codes 0 and 63. In a signoff sim run of the offset bench on the present design (extracted core), code 63 read -9.8 to +8.6 mV at mean -/+ 3 sigma and code 0 read -44.6 to +37.3 mV, because two of the 30 samples have no normal state at code 0 (see Unmet limits).
+Row offset is read at tuning code 12 with mid-scale trim, on 30 mismatch samples at tt_027C_1v80. The project's row offset_codes holds the same limit at codes 0 and 63. In the clean-clone CI run of commit 7417bab (extracted core), code 63 read -9.8 to +8.6 mV at mean -/+ 3 sigma and code 0 read -44.6 to +37.3 mV, because two of the 30 samples have no normal state at code 0 (see Unmet limits).
 
 .. include:: datasheet_tables.rst
    :end-before: .. _trim-figures:
@@ -195,7 +195,7 @@ Start-up and test mode
 
 After a supply ramp of 10 us from 0 V the filter settles from its own operating point within the start-up row's time. The servo is held at zero correction until a delay of about 28 us after the ramp, and about 35 us after tm falls, has passed (servo_hold block bench, schematic), and then removes the part's offset with a time constant near 60 us at code 12 (servo_loop block bench, schematic).
 
-The delay is timed from the supply's first rise. On a slower ramp it ends before the cells can follow, and the servo's state runs toward its rail and comes back at about 0.5 mV/us. The recovery bench ramps the supply from 0 V in 1 ms at codes 0, 12 and 63 with each process's production trim codes. The output came within 5 mV of its level after a 10 us ramp 0.10 to 0.60 ms after the end of the ramp at tt_027C_1v80 and ff_070C_1v89, and 0.80 to 1.24 ms after it at ss_000C_1v71 (code 63 the slowest). 2.5 ms after the ramp it lay within 0.003 mV of that level at every code and corner (rows ramp_recovery and excursion_recovery). The same bench steps the input by +200, -200, +400 and -400 mV for 10 us, and the output returned within 5 mV of that level in 0.3 to 121 us. These figures are from signoff sim of the recovery bench on the present design (extracted core), complete at ss_000C_1v71 and without some excursions at tt and ff. Ramps slower than 1 ms were not run. With tm asserted, cell A's Ix input and output leave the filter for ti2 and tio, ti1 takes the place of the bias block's 1 uA copy at the trimdac's input, and the servo is held. At tuning code 12 and fine code 8 the dacs copy ti1 1:1 into the Io of every cell and into the sink reference, so I1 and the current that each cell takes out again come from the tester's one current. At other codes the cells' Io is I1 scaled by (tune + 2)/14 and (0.70 + 0.04 fine)/1.02. With tm asserted and nothing on ti1 every dac output is zero, and on leaving test mode the dacs start again from the bias copy, as at power-up.
+The delay is timed from the supply's first rise. On a slower ramp it ends before the cells can follow, and the servo's state runs toward its rail and comes back at about 0.5 mV/us. The recovery bench ramps the supply from 0 V in 1 ms at codes 0, 12 and 63 with each process's production trim codes. The output came within 5 mV of its level after a 10 us ramp 0.10 to 0.60 ms after the end of the ramp at tt_027C_1v80 and ff_070C_1v89, and 0.80 to 1.24 ms after it at ss_000C_1v71 (code 63 the slowest). 2.5 ms after the ramp it lay within 0.001 mV of that level at every code and corner (rows ramp_recovery and excursion_recovery). The same bench steps the input by +200, -200, +400 and -400 mV for 10 us, and the output returned within 5 mV of that level in 0.34 to 119 us. These figures are from the clean-clone CI run of commit 7417bab (extracted core). Ramps slower than 1 ms were not run. With tm asserted, cell A's Ix input and output leave the filter for ti2 and tio, ti1 takes the place of the bias block's 1 uA copy at the trimdac's input, and the servo is held. At tuning code 12 and fine code 8 the dacs copy ti1 1:1 into the Io of every cell and into the sink reference, so I1 and the current that each cell takes out again come from the tester's one current. At other codes the cells' Io is I1 scaled by (tune + 2)/14 and (0.70 + 0.04 fine)/1.02. With tm asserted and nothing on ti1 every dac output is zero, and on leaving test mode the dacs start again from the bias copy, as at power-up.
 
 Model
 -----
@@ -223,7 +223,7 @@ These rows miss in the clean-clone CI run of commit 2cc59d5 (extracted core) and
      - 17 and 21 of 30 mismatch samples outside the row at code 0
      - a clamped cell at the step's -50 mV end (doc/failure_code0_mismatch_clamp.rst)
    * - offset_codes
-     - -44.6 to +37.3 mV at code 0 on 30 samples at tt (signoff sim), met at code 63
+     - -44.6 to +37.3 mV at code 0 on 30 samples at tt (CI run of commit 7417bab), met at code 63
      - on two samples cell C's output falls as I1 grows at code 0, so the loop has no state with v2 at the input and v1 sits at the supply (doc/failure_loop_latch.rst)
    * - noise (stretch)
      - 906 to 1210 uVrms

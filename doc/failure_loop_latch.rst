@@ -82,7 +82,8 @@ ended about 0.3 ms into the ramp with vdd near 0.5 V, and the state ran toward
 its rail while the filter could not follow. The output came within 5 mV of its
 level 0.10 to 0.60 ms after the end of the ramp at tt_027C_1v80 and
 ff_070C_1v89 and 0.80 to 1.24 ms after it at ss_000C_1v71 (recovery bench,
-signoff sim, extracted core). 2.5 ms after the ramp it is at its level.
+extracted core, CI run of commit 7417bab). 2.5 ms after the ramp it is at its
+level.
 
 On sample 14 of the offset bench at code 0 at tt_027C_1v80 (mid-scale codes),
 v1 rose from 0.59 to 1.21 V between 20 and 40 us after the start, still inside

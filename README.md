@@ -36,7 +36,7 @@ Vc comes from a 32-tap res_high_po string fed with 8 uA from a copy of the bias 
 
 ## Offset loop
 
-The cells' outputs are differences of currents two to three times their own size, so their mismatch reaches the input amplified. The servo compares v2 with the input (through a 200 kOhm and 1 pF filter on the input side) in a pfet_01v8_lvt pair of about 5 nA, integrates the difference on its own 9.4 pF MIM, and injects a correction into v1 from an output stage biased by ioz, an Io copy. Its unity-gain frequency is therefore a fixed fraction of f0, about 0.0023 (2.4 kHz at code 12, time constant 59 us, servo_loop block bench, tt). While held, the servo's state is parked at its reset level and its load and tail are precharged. The hold ends about 28 us after the supply ramp and about 35 us after tm falls (servo_hold block bench, 24.6 to 31.5 us and 31.8 to 37.7 us over the crossings). The delay is timed from the supply's first rise, so on a slow ramp the hold ends before the cells can follow and the state runs toward its rail. After a 1 ms ramp the output reaches its level 0.1 to 0.6 ms after the ramp at tt and ff and 0.8 to 1.24 ms after it at ss (recovery bench, see the datasheet). A mismatched part's offset then settles with the servo's time constant: in the servo_loop block bench (tt, code 12) a 30 mV error is down to 1.8 mV 200 us and to 0.34 mV 300 us after the supply ramp. The offset bench reads each sample at least seven servo time constants after the release, and at least 560 us after the ramp (1.14 ms at code 0).
+The cells' outputs are differences of currents two to three times their own size, so their mismatch reaches the input amplified. The servo compares v2 with the input (through a 200 kOhm and 1 pF filter on the input side) in a pfet_01v8_lvt pair of about 5 nA, integrates the difference on its own 9.4 pF MIM, and injects a correction into v1 from an output stage biased by ioz, an Io copy. Its unity-gain frequency is therefore a fixed fraction of f0, about 0.0023 (2.4 kHz at code 12, time constant 59 us, servo_loop block bench, tt). While held, the servo's state is parked at its reset level and its load and tail are precharged. The hold ends about 28 us after the supply ramp and about 35 us after tm falls (servo_hold block bench, 24.6 to 31.5 us and 31.8 to 37.7 us over the crossings). The delay is timed from the supply's first rise, so on a slow ramp the hold ends before the cells can follow and the state runs toward its rail. After a 1 ms ramp the output reaches its level 0.1 to 0.6 ms after the ramp at tt and ff and 0.8 to 1.24 ms after it at ss (recovery bench, extracted core, CI run of commit 7417bab). A mismatched part's offset then settles with the servo's time constant: in the servo_loop block bench (tt, code 12) a 30 mV error is down to 1.8 mV 200 us and to 0.34 mV 300 us after the supply ramp. The offset bench reads each sample at least seven servo time constants after the release, and at least 560 us after the ramp (1.14 ms at code 0).
 
 ## Ports
 
@@ -104,7 +104,7 @@ Every row of the specification and the project's own rows, from the last full si
 
 Figures from the full sign-off run of `.ci/run` on a clean clone of commit 2cc59d5 on 2026-12-24 (03:32 to 03:52 UTC, with a copy of shared/ beside it and an empty HOME, 20 min 6 s for both configurations on 8 cores with nothing else running), every figure on the extracted core: gm_core alone, extracted from its layout with its capacitance (configured in values.csv); gm_core extracted from its layout with its capacitance, the other blocks from their schematics (schematic in values.csv). The main run `make` (every bench at tt_027C_1v80 in one `signoff sim` call on 8 cores) took 12 min 8 s on the same clone right after it, printed the whole table and ended with "missed rows at tt_027C_1v80: step0_overshoot, step0_swing, servo_lift" and a non-zero exit.
 
-The rows ramp_recovery, excursion_recovery and offset_codes and the I1 stop came after that run. In signoff sim runs of the present design (extracted core) the recovery bench met both of its rows at the three corners, and the offset bench met its limit at code 63 (-9.8 to +8.6 mV) and missed it at code 0 (-44.6 to +37.3 mV), which stands in signoff/pending.
+The rows ramp_recovery, excursion_recovery and offset_codes and the I1 stop came after that run. In the clean-clone CI run of commit 7417bab (extracted core) the recovery bench met both of its rows at the three corners, and the offset bench met its limit at code 63 (-9.8 to +8.6 mV) and missed it at code 0 (-44.6 to +37.3 mV), which stands in signoff/pending.
 
 Only rows printed as met are met. The rows that miss stand in signoff/pending, which CI prints, each with its best figure and the note in doc/ that records its attempts, together with the open design items of the review. The three planted faults were caught in the run: the servo input filter bypassed (row stopband, 18.7 to 19.4 dB), the integ copy of cell C drawn twice its size (row fc_typical, 1.96 MHz; in an earlier hand run of the model bench on the patched copy at tt, on the design before the converters were widened, the model's cutoff moved from 1.034 to 2.155 MHz, its static Q from 0.60 to 0.89 and V1's DC level from 661 to 543 mV) and a gate drawn on the wrong net in the core (LVS). Design failures met so far are described in doc/, the review table is doc/design_review.rst, the headroom table doc/headroom.rst, the crossings doc/crossings.rst and the spread of the cutoff between the processes doc/spread_table.rst.
 
