@@ -1,7 +1,7 @@
 tomsqrtlowpass
 ==============
 
-tomsqrtlowpass is a tunable second-order low-pass filter in the square-root domain, a SKY130 hard macro used as the anti-alias filter ahead of an ADC. Its cutoff is 1.0 MHz within 3% after a production trim at 27 C, and a 6-bit code tunes it over more than 5:1. It runs from one supply of 1.71 to 1.89 V over 0 to 70 C and draws 191.0 uA at typical with the top code (CI run of commit 2cc59d5, extracted core). The filter follows "The second order low pass filter design with a novel higher precision square-root circuit" (S. Menekay, R. C. Tarcan, H. Kuntman), sections 2 and 3, with its stacked-MOS geometric-mean cell in nfet_01v8_lvt.
+tomsqrtlowpass is a tunable second-order low-pass filter in the square-root domain, a SKY130 hard macro used as the anti-alias filter ahead of an ADC. Its cutoff is 1.0 MHz within 3% after a production trim at 27 C at the three process corners; on mismatched parts see Trim yield. A 6-bit code tunes it over more than 5:1. It runs from one supply of 1.71 to 1.89 V over 0 to 70 C and draws 191.0 uA at typical with the top code (CI run of commit 2cc59d5, extracted core). The filter follows "The second order low pass filter design with a novel higher precision square-root circuit" (S. Menekay, R. C. Tarcan, H. Kuntman), sections 2 and 3, with its stacked-MOS geometric-mean cell in nfet_01v8_lvt.
 
 Every figure below names where it comes from. Figures marked "extracted core" are transistor-level runs of the whole filter in which gm_core is its extracted layout (with capacitance) and the other blocks are schematics. Figures marked "model" come from the Python model in model/, whose parameters are block runs on the same netlist at the same corner.
 
@@ -114,6 +114,8 @@ Electrical characteristics
 
 The table gives each row of the specification over the three sign-off corners tt_027C_1v80, ss_000C_1v71 and ff_070C_1v89. Rows with several figures at one corner (tuning codes 0, 12 and 63, supplies or samples) count every figure in min and max.
 
+Each cutoff is the -3 dB point against the passband gain at a fixed frequency, as the benches read it: row fc_typical against the gain at 1 kHz (ac bench), and the trimmed rows fc_trimmed, fc_drift, fc_code0 and fc_code63, like tune_ratio, against the gain at 10 kHz (trim and tune benches).
+
 Row offset is read at tuning code 12 with mid-scale trim, on 30 mismatch samples at tt_027C_1v80. The project's row offset_codes holds the same limit at codes 0 and 63. In the clean-clone CI run of commit 7417bab (extracted core), code 63 read -9.8 to +8.6 mV at mean -/+ 3 sigma and code 0 read -44.6 to +37.3 mV, because two of the 30 samples have no normal state at code 0 (see Unmet limits).
 
 .. include:: datasheet_tables.rst
@@ -131,7 +133,7 @@ The trim is the Python routine ``trim.run_trim``, given a function measure(kind,
 1. Set the tuning code to 12 and the fine code to 8, assert tm, and push I1 = 1 uA into ti1 and I2 = 10 uA into ti2, with tio held at 0.9 V. The signed cell error is I(tio) - sqrt(I1 I2).
 2. Bisect the Vc code over 0 to 31 for the sign change of the cell error, then take the neighbour with the smaller error. The error falls as Vc rises.
 3. Release tm, hold that Vc code, and set the tuning code to 12.
-4. Bisect the fine code over 0 to 15 for a 1.0 MHz cutoff, then take the neighbour with the smaller distance to 1.0 MHz.
+4. Bisect the fine code over 0 to 15 for a 1.0 MHz cutoff (the -3 dB cutoff of the filter at tuning code 12, against its gain at 10 kHz), then take the neighbour with the smaller distance to 1.0 MHz.
 5. Program both codes.
 
 Ties go to the lower code. A reading that is not a finite number, lies outside its plausible range (3 uA of cell error, 0.2 to 5 MHz of cutoff) or has the wrong slope stops the trim with an error, and no code is returned. When a search ends at a range end, the result says so.
@@ -188,7 +190,7 @@ Made by ``make trim-yield`` (run that ended at 21:54 UTC on 2026-12-23 on commit
 
 .. include:: trim_yield_table.rst
 
-The offset share is not a prediction, and neither is the spread of the trimmed cutoff: the worst sample lies 255% from 1.0 MHz, and the trim stopped on 37 samples, while the transistors meet fc_trimmed at the three corners. The model's offset spread (worst sample 139 mV) is far wider than that of the offset bench's 30 transistor samples (-10.9 to +8.8 mV, CI run of commit ccfeb53), which points at how the model combines the mismatch of blocks that were drawn in separate runs, and it was not traced further. The cell error share follows from the cell row, which misses at 27 C on the nominal part already.
+The offset share is not a prediction. Mismatched parts miss 1.0 MHz +/-3% after trim on the transistors as well as in the model: row fc_trimmed holds only for the mismatch-free part at the three process corners. In the model the worst sample lies 255% from 1.0 MHz, and the trim stopped on 37 samples. The model's offset spread (worst sample 139 mV) is far wider than that of the offset bench's 30 transistor samples (-10.9 to +8.8 mV, CI run of commit ccfeb53), which points at how the model combines the mismatch of blocks that were drawn in separate runs, and it was not traced further. The cell error share follows from the cell row, which misses at 27 C on the nominal part already.
 
 Start-up and test mode
 ----------------------

@@ -1,6 +1,6 @@
 # tomsqrtlowpass
 
-tomsqrtlowpass is a tunable second-order low-pass filter built in the square-root domain, a SKY130 hard macro with production trim. It is the anti-alias filter ahead of the ADC on a low-power mixed-signal chip. Its cutoff is 1.0 MHz after trim, tuned by a 6-bit code, from a single 1.71 to 1.89 V supply over 0 to 70 C. The filter follows "The second order low pass filter design with a novel higher precision square-root circuit" (S. Menekay, R. C. Tarcan, H. Kuntman), sections 2 and 3, with the geometric-mean cell in nfet_01v8_lvt.
+tomsqrtlowpass is a tunable second-order low-pass filter built in the square-root domain, a SKY130 hard macro with production trim. It is the anti-alias filter ahead of the ADC on a low-power mixed-signal chip. Its cutoff is 1.0 MHz within 3% after a production trim at 27 C at the three process corners (on mismatched parts see Trim yield in the datasheet), tuned by a 6-bit code, from a single 1.71 to 1.89 V supply over 0 to 70 C. The filter follows "The second order low pass filter design with a novel higher precision square-root circuit" (S. Menekay, R. C. Tarcan, H. Kuntman), sections 2 and 3, with the geometric-mean cell in nfet_01v8_lvt.
 
 ## Block diagram
 

@@ -22,7 +22,7 @@ print(format_measurements(result.measurements))
 | kind | reading | unit | plausible range |
 | --- | --- | --- | --- |
 | `cell_error` | e = I(tio) - sqrt(I1 I2) of the cell in test mode, positive when the cell reads high | A | \|e\| < 3 uA |
-| `cutoff` | -3 dB cutoff of the filter at tuning code 12 | Hz | 0.2 MHz to 5 MHz |
+| `cutoff` | -3 dB cutoff of the filter at tuning code 12, against its gain at 10 kHz | Hz | 0.2 MHz to 5 MHz |
 
 ## Interface
 
