@@ -7,16 +7,26 @@ xpad oas oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=
 xpadk oa vcp oas vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 xpac v1s oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpack v1 vcp v1s vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xpcd ocs oc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cell c's turn copies 3:2, units of w/l = 1, so at dc i1 equals i2 and iu and cell c works over
+* the same ix range as a and b; at 1:1 i1 sat at 2.25 iu, near the weak-inversion peak of the
+* cell's law at code 0, where a mismatched cell c could no longer reach the level that v2 needs
+xpcd1 ocs oc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcd2 ocs oc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpcdk oc vcp ocs vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xpcc v2s oc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpcck v2 vcp v2s vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xpcc1 v2s oc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcc2 v2s oc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcc3 v2s oc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascode at the diode's current density
+xpcck v2 vcp v2s vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48
 
 * mim capacitors with a series res_high_po whose zero cancels the loop lag
-xc1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=18.1 l=18.1
-xr1 v1 t1 vss sky130_fd_pr__res_high_po w=0.35 l=8
-xc2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
-xr2 v2 t2 vss sky130_fd_pr__res_high_po w=0.35 l=8
+* with the 3:2 turn q = sqrt(1.5 c2 / c1) / 1.5 and f0 = g / (2 pi c2) in node totals; the sides
+* hold the cutoff at code 12 and the response's shape where they were with the 1:1 turn (ac bench, tt)
+* the series resistors keep their rc products
+xc1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
+xr1 v1 t1 vss sky130_fd_pr__res_high_po w=0.35 l=4
+xc2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+xr2 v2 t2 vss sky130_fd_pr__res_high_po w=0.35 l=9.6
 
 * estimated wire load
 cw_v1 v1 vss 15f

@@ -11,9 +11,9 @@ Operation
 Three square-law converters turn the input U and the state voltages V1 and V2 into currents Ix = beta (Vx - VT)^2. Each geometric-mean cell returns sqrt(Io Ix), and PMOS mirrors sum the cell outputs into the two integrating capacitors, so that
 
 * C1 dV1/dt = sqrt(Io IU) - sqrt(Io I2)
-* C2 dV2/dt = sqrt(Io I1) - (3/2) sqrt(Io I2)
+* C2 dV2/dt = (3/2) sqrt(Io I1) - (3/2) sqrt(Io I2)
 
-which is a biquad with f0 = sqrt(Io beta) / (2 pi C) and Q = 2/3. The cutoff therefore follows sqrt(Io), and Io is set by the tuning code and the fine trim. A slow offset loop (servo) compares V2 with the input and injects a correction into V1, so the DC output follows the input whatever the cells' mismatch. A PMOS source follower drives the ADC's 2 pF sampling capacitor.
+which is a biquad with f0 = sqrt(Io beta) / (2 pi C2) and Q = sqrt(1.5 C2/C1) / 1.5, which is 2/3 at C1 = 1.5 C2 (node totals). Cell C's output reaches C2 through a 3:2 copy, so at DC I1 = I2 = IU and the three cells work at one operating point. The cutoff therefore follows sqrt(Io), and Io is set by the tuning code and the fine trim. A slow offset loop (servo) compares V2 with the input and injects a correction into V1, so the DC output follows the input whatever the cells' mismatch. A PMOS source follower drives the ADC's 2 pF sampling capacitor.
 
 ::
 

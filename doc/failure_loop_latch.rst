@@ -74,6 +74,37 @@ Attempts
    151 and 180 mV at codes 0 and 63, and the trim bench's THD run at the ss
    trim codes stopped.
 
+Code 0 on mismatched parts
+--------------------------
+
+Symptom. In the offset bench at code 0 at tt_027C_1v80 (30 samples, mid-scale
+codes), samples 14 and 21 read -33.2 and -66.4 mV, and the row's three-sigma
+span was -44.6 to +37.3 mV. On sample 14 v1 rose from 0.56 V at 15 us to the
+supply by 55 us while v2 fell from 2.7 to 32 mV below the input, and the
+servo, released at about 40 us, ran its state down without moving v2 (signoff
+sim of the offset bench and a hand run of its sample deck, extracted core).
+
+Cause. With v1 forced by a source on the same sample decks, v2 - in peaked
+at -5 mV (sample 14) and -29 mV (sample 21) near v1 = 0.55 V, with I1 near
+3 Io, and fell beyond (mismatch-free part +73 mV). These parts had no DC
+state with v2 at the input. At code 0 the cells run in weak inversion, where
+the one-way output 2 sqrt(Io Ix) - (Io + Ix)/2 peaks near Ix = 4 Io, and its
+copies' errors grow with Io + Ix rather than with the output. With the 1:1
+turn of cell C, DC balance put I1 at 2.25 IU (about 0.84 Io at vcm), and on
+these two samples cell C's peak lay below the level that v2 needed.
+
+Fix. integ turns cell C's output round through a 3:2 copy, the ratio of cell
+B's damping copy, so that I1 = I2 = IU at DC (about 0.375 Io at vcm at code
+0) and all three cells work at one Ix/Io. C1 and C2 were resized to 24.6 and
+14.5 um sides (from 18.1 and 16.1), which puts the cutoff at code 12 at
+1.046 MHz at tt and holds the trimmed cutoff at ss and ff inside 3%. In the
+v1 sweep on the new design, v2 - in crosses zero once on every one of the
+30 samples at code 0 and stays above the input up to the supply (hand runs of
+the offset bench's sample decks, extracted core), and the offset at code 0
+read -8.7 to +9.4 mV at three sigma (signoff sim, extracted core).
+
+Attempts for this case: one, the 3:2 turn above.
+
 Open
 ----
 
@@ -84,15 +115,3 @@ level 0.10 to 0.60 ms after the end of the ramp at tt_027C_1v80 and
 ff_070C_1v89 and 0.80 to 1.24 ms after it at ss_000C_1v71 (recovery bench,
 extracted core, CI run of commit 7417bab). 2.5 ms after the ramp it is at its
 level.
-
-On sample 14 of the offset bench at code 0 at tt_027C_1v80 (mid-scale codes),
-v1 rose from 0.59 to 1.21 V between 20 and 40 us after the start, still inside
-the servo's hold, while v2 fell from 0.440 to 0.411 V against an input of
-0.443 V and I1 reached its stop at 623 nA (4.4 Io). Sample 21 did the same
-during the ramp itself, with v2 falling from 0.679 to 0.378 V against an input
-of 0.440 V as I1 reached 657 nA. On these parts cell C's output falls as I1
-grows, so the loop has no state with v2 at the input. The servo, released at
-about 40 us, ran its state down without moving v2, and the offsets read -33.2
-and -66.4 mV (hand runs of the samples and offset bench, extracted core).
-Which of the samples' devices bends cell C's law was not traced. The change
-does not reach it, and the row stands in the pending list.
