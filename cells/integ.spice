@@ -20,12 +20,12 @@ xpcc3 v2s oc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd
 xpcck v2 vcp v2s vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48
 
 * mim capacitors with a series res_high_po whose zero cancels the loop lag
-* with the 3:2 turn q = sqrt(1.5 c2 / c1) / 1.5 and f0 = g / (2 pi c2) in node totals; the sides
-* hold the cutoff at code 12 and the response's shape where they were with the 1:1 turn (ac bench, tt)
-* the series resistors keep their rc products
-xc1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
+* with the 3:2 turn q = sqrt(1.5 c2 / c1) / 1.5 in node totals, and v2's total is mostly the
+* servo pair, converter and buffer gates; c1 sets the damping of the code 0 step from the input's
+* low end, where cell c leaves its clamp (26.5 um keeps it near 6% at ff against 14% at 24.6 um)
+xc1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
 xr1 v1 t1 vss sky130_fd_pr__res_high_po w=0.35 l=4
-xc2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+xc2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 xr2 v2 t2 vss sky130_fd_pr__res_high_po w=0.35 l=9.6
 
 * estimated wire load

@@ -1,14 +1,14 @@
 * sqlaw: square-law converters and the vcm replica
 
 .subckt sqlaw vdd vss vcp in v1 v2 vcm ixa ixb ixc cap
-* converters, beta about 19 uA/V2, so vcm sits about 0.16 V above vt at code 12
+* converters at l = 6, beta about 1.7 times that at l = 10 (19 uA/V2), which holds the cutoff at
+* code 12 with the larger c1 that the 3:2 turn of cell c and the code 0 step need
 * w = 2 cuts the kit's narrow-width spread of beta from ss to ff to 1.04 (1.10 at w = 0.86)
-* l = 10 keeps beta, and with it the current swing at code 63: at l = 4 the top of the
-* input drove i1 past cell c's range at ss and v1 ran to the rail
-* each gate is about 0.1 pF at code 12, counted in the integ capacitors
-xmu du in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm1 d1 v1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2 d2 v2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* with i1 = iu the top of the input at code 63 drives i1 to about three quarters of its swing at
+* l = 10 with the 1:1 turn, inside cell c's range at ss
+xmu du in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1 d1 v1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2 d2 v2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pmos copies into the cells; small gates keep their poles well above the cutoff
 * both drains held by cascodes on vcp, sized for about half the cell's current density
@@ -39,7 +39,7 @@ xp2c c2s d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=
 xp2ck ixb vcp c2s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * vcm replica, sized as the converters; icm is pushed into vcm
-xmr vcm vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmr vcm vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * estimated wire load
 cw_ixa ixa vss 8f

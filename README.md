@@ -20,7 +20,7 @@ tomsqrtlowpass is a tunable second-order low-pass filter built in the square-roo
 
 Three square-law converters turn the input and the two state voltages into currents Ix = beta (Vx - VT)^2, with beta near 19 uA/V^2 (nfet_01v8_lvt w=2 l=10, sqlaw_beta block bench, schematic). Each geometric-mean cell returns sqrt(Io Ix) = g (Vx - VT), with g = sqrt(Io beta), and integ turns cell C's output into C2 through a 3:2 PMOS copy, the ratio of cell B's damping copy, so the integrators see g (U - V2) and (3/2) g (V1 - V2). At DC therefore I1 = I2 = IU, and all three cells work at the same Ix/Io whatever their law, so Q = sqrt(1.5 C2/C1)/1.5 and f0 = g/(2 pi C2) in node totals (Q = 2/3 at C1 = 1.5 C2). The cutoff therefore follows sqrt(Io), and Io is set by the tuning code and the fine trim. At code 0 the cells run in weak inversion (inversion coefficient near 0.6), at code 12 near 3.5 and at code 63 near 20 (doc/headroom.rst).
 
-Each PMOS copy in sqlaw is a diode with a cascode on vcp, so it can carry only a few times Io before the diode runs out of source-drain voltage, and the current that a cell sees stops rising there. At the top codes cell C runs out of headroom first: at ss_000C_1v71, code 63 and fine 15 its output peaks near I1 = 1.5 Io and falls beyond, and with v1 at the supply v2 would sit below the input, a second DC state in which the filter passes nothing. From code 38 up (where Icm is held) the I1 copy's cascodes therefore keep a quarter of their width, I1 stops near 2 Io, and v2 with v1 at the supply stays 68 mV above vcm at that corner (hand run, extracted core; see doc/failure_loop_latch.rst).
+Each PMOS copy in sqlaw is a diode with a cascode on vcp, so it can carry only a few times Io before the diode runs out of source-drain voltage, and the current that a cell sees stops rising there. At the top codes cell C runs out of headroom first: at ss_000C_1v71, code 63 and fine 15 its output peaks near I1 = 1.5 Io and falls beyond, where a second DC state with v1 at the supply and v2 below the input, in which the filter passes nothing, could form. From code 38 up (where Icm is held) the I1 copy's cascodes therefore keep a quarter of their width, and I1 stops near 2 Io (11.3 uA at that corner). With v1 forced anywhere from 0.78 V to the supply, v2 then stays at least 290 mV above the input there (v1 sweep with the trim codes Vc 13 and fine 15, hand run, extracted core, mismatch-free; see doc/failure_loop_latch.rst). At code 0 the cells run in weak inversion, where a cell's output peaks near Ix = 4 Io and falls beyond. Because cell C's turn copies 3:2, I1 sits at IU (0.375 Io with the input at vcm), well below that peak.
 
 ## Geometric-mean cell
 
