@@ -1,8 +1,8 @@
 * sqlaw: square-law converters and the vcm replica
 
 .subckt sqlaw vdd vss vcp in v1 v2 vcm ixa ixb ixc cap
-* converters at l = 6, beta about 1.7 times that at l = 10 (19 uA/V2), which holds the cutoff at
-* code 12 with the larger c1 that the 3:2 turn of cell c and the code 0 step need
+* converters at l = 6, beta about 27 uA/V2 (19 at l = 10), which holds the cutoff at code 12 with
+* the larger c1 that the 3:2 turn of cell c and the code 0 step need; vcm sits 0.13 V above vt at code 12
 * w = 2 cuts the kit's narrow-width spread of beta from ss to ff to 1.04 (1.10 at w = 0.86)
 * with i1 = iu the top of the input at code 63 drives i1 to about three quarters of its swing at
 * l = 10 with the 1:1 turn, inside cell c's range at ss
@@ -16,16 +16,17 @@ xpud dus du vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=
 xpudk du vcp dus vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xpuc cus du vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpuck ixa vcp cus vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-* the i1 cascodes lose three quarters of their width at codes 38 and up (cap high), so the diode
-* runs out of vsd and i1 stops near 2 io. past that cell c's output falls at ss 0 C, and with v1 at
-* the rail v2 would sit below the input. below code 38 they keep their full width, because a stop
-* inside the code 12 swing costs about 3 dB of thd
+* the i1 cascodes are narrow, so the diode runs out of vsd and i1 stops before cell c's output
+* falls too far: at code 0 it falls beyond about 4 io on some mismatched parts (weak inversion),
+* and at ss 0 c at the top codes beyond 1.5 io (headroom). with v1 at the rail v2 would otherwise
+* sit below the input. w=3 below code 38 stops i1 near 8 io at code 0, w=2 from code 38 up (cap
+* high) near 2 io; at the full w=8 it ran to about 13 io at code 0
 xp1d d1s d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp1dk d1 vcp d1s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1dw d1 vcpw d1s vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp1dw d1 vcpw d1s vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp1c c1s d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp1ck ixc vcp c1s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1cw ixc vcpw c1s vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp1cw ixc vcpw c1s vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vcpw follows vcp below code 38 and sits at vdd above it
 xcap_inv_n cap_b cap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

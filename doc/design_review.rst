@@ -561,13 +561,13 @@ The change that stops I1 near 2 Io from code 38 up, with a supply detector on th
      - serious
      - Headroom for cell C's Io source, or the hold of R34
      - recovery bench with the input held off vcm, on mismatch samples
-     - Open, in pending under review-latch-margin
+     - With the 3:2 turn of cell C (R40 on), v2 stays at least 290 mV above the input for v1 from 0.78 V to the supply at that corner (v1 sweep, hand run, extracted core, mismatch-free); closed
    * - R36
      - The offset at code 0 fails its row on a sample with no normal state
      - serious
      - A cell whose copy error scales its output (finding 23)
      - offset bench at code 0, 30 samples (row offset_codes)
-     - Confirmed: -44.6 to +37.3 mV at mean -/+ 3 sigma at code 0 (-9.8 to +8.6 mV at code 63); in pending
+     - Confirmed: -44.6 to +37.3 mV at code 0. After the 3:2 turn of cell C: -8.7 to +9.4 mV at code 0 and -8.7 to +9.2 mV at code 63 (clean-clone CI run of commit bc42a3f); met
    * - R37
      - A fixed detector threshold (1.45 V at ss 0 C) releases the servo before cell C can follow at code 63, so ramps slower than about 6 ms wind it up again, and so does a dip to 1.5 to 1.65 V
      - moderate
@@ -585,4 +585,69 @@ The change that stops I1 near 2 Io from code 38 up, with a supply detector on th
      - minor
      - Move the switch to a higher code after checking codes 38 to 47 at the full width
      - step and thd at codes 37 and 38, not run
-     - Open, in pending under review-code38
+     - Open, in pending under review-code38; with the 3:2 turn I1 = IU, about 0.7 Io at code 38 by hand estimate
+
+Review of the 3:2 turn of cell C
+--------------------------------
+
+The change that turns cell C's output into C2 through a 3:2 copy, with C1 and C2 resized, was reviewed once by reading and hand calculation, by a reviewer that had no part in it and had only the specification, the plan and a description of the change (C1 at 24.6 um then). The converters at l = 6 and C1 at 26.5 um came after the review, from the first CI run of the change. Figures in the results are from the clean-clone CI run of commit bc42a3f (extracted core) unless named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 16 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R40
+     - Code 0, input held at vcm + 50 mV: cell C must give about 78% of its weak-inversion peak, so a mismatched part may have no state at the step's top
+     - serious
+     - Cell C at a lower Ix/Io
+     - step0 bench, 30 samples at code 0
+     - step0_overshoot 8 of 30 outside, step0_swing 21 of 30 (17 and 21 in the sign-off run of commit fa2b53a); in pending
+   * - R41
+     - Below code 38 nothing holds I1 below cell C's peak, so with v1 at the supply a mismatched part can keep a second state
+     - serious
+     - An I1 stop below the peak at every code
+     - v1 sweeps at code 0 on the offset bench's samples
+     - See the note on the loop latch for the sweep's count; in pending under review-code0-second-state
+   * - R42
+     - fc_trimmed close to its limit at ss with the fine code at 15
+     - moderate
+     - Recentre the cutoff at mid trim
+     - trim bench at the three corners
+     - fc_typical 1.043 MHz; fc_trimmed 0.986 to 1.013 MHz at the three corners; the fine window stays in pending under trim-window
+   * - R43
+     - Q at codes 0 and 63 and at ss and ff was shown only by the ac bench at tt, code 12
+     - moderate
+     - Size from the step at the three corners
+     - step bench (stability)
+     - The first run missed stability at ff code 0 (13.8%); C1 at 26.5 um and the converters at l = 6: 0.009 to 6.1% over the codes and corners
+   * - R44
+     - The 3:2 copy's w/l = 1 units give about 10 mV of sigma between the groups, which moves Q and f0 per part
+     - moderate
+     - Larger units
+     - ac on mismatch samples, not built
+     - About the same sigma as the 1:1 copy of two w=2 l=1 devices that it replaces (hand estimate); open, in pending under review-turn-mismatch
+   * - R45
+     - A larger C1 slows v1, which lengthens start-up and recovery
+     - moderate
+     - Re-time the servo's hold
+     - startup and recovery benches
+     - startup 0.35 to 13.5 us; after a 1 ms ramp 0 to 0.42 ms at tt and ff and 0.70 to 0.85 ms at ss, against 0.10 to 1.24 ms in the CI run of commit 7417bab
+   * - R46
+     - M_1's path is referred to the input 1.5 times larger, so the noise estimate rises
+     - minor
+     - None
+     - noise bench (stretch row)
+     - 844 to 1127 uVrms, against 906 to 1210 in the CI run of commit 2cc59d5; the stretch row stays missed
+   * - R47
+     - The plan's equations, the headroom tables and the model assume the 1:1 turn
+     - minor
+     - Update them
+     - model bench, make headroom
+     - The model reads the integ mirrors from block runs; model_agreement -0.52 to +0.82%. make headroom was not run again (pending item headroom)
+

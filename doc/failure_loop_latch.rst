@@ -95,15 +95,33 @@ these two samples cell C's peak lay below the level that v2 needed.
 
 Fix. integ turns cell C's output round through a 3:2 copy, the ratio of cell
 B's damping copy, so that I1 = I2 = IU at DC (about 0.375 Io at vcm at code
-0) and all three cells work at one Ix/Io. C1 and C2 were resized to 24.6 and
-14.5 um sides (from 18.1 and 16.1), which puts the cutoff at code 12 at
-1.046 MHz at tt and holds the trimmed cutoff at ss and ff inside 3%. In the
-v1 sweep on the new design, v2 - in crosses zero once on every one of the
-30 samples at code 0 and stays above the input up to the supply (hand runs of
-the offset bench's sample decks, extracted core), and the offset at code 0
-read -8.7 to +9.4 mV at three sigma (signoff sim, extracted core).
+0) and all three cells work at one Ix/Io. The model bench reads V1 at 531.8 mV
+against vcm at 533.6 mV at tt. C1 is 26.5 um a side and C2 13 um (18.1 and
+16.1 before), and the converters are l = 6 (beta 27 against 19 uA/V2), which
+holds the cutoff at code 12 (fc_typical 1.043 MHz, fc_trimmed 0.986 to 1.013
+MHz). In the clean-clone CI run of commit bc42a3f (extracted core) the offset
+read -8.7 to +9.4 mV at code 0 and -8.7 to +9.2 mV at code 63 at three sigma,
+THD at code 12 -49.9, -49.0 and -46.5 dBc at tt, ss and ff (-41.8, -40.2 and
+-43.0 dBc in the CI run of commit 2cc59d5), and every row that held before
+still held. At ss_000C_1v71 code 63 with Vc 13 and fine 15, a v1 sweep keeps
+v2 at least 290 mV above the input from v1 = 0.78 V to the supply (hand run,
+extracted core, mismatch-free), against 68 mV before.
 
-Attempts for this case: one, the 3:2 turn above.
+Attempts for this case:
+
+1. The 3:2 turn with C1 and C2 at 24.6 and 14.5 um sides, sized by ac runs at
+   tt for the former cutoff at code 12. The offset at code 0 was met (-8.7 to
+   +9.4 mV, signoff sim, extracted core), but in the clean-clone CI run of
+   commit b06d0b1 row stability missed at ff_070C_1v89 code 0 (13.8%). Step
+   decks of that run with the capacitors varied showed that the code 0
+   overshoot follows C1 alone (26% at 22 um, 3 to 4% at 26.5 to 27 um), and
+   that the cutoff at code 12 falls with C1 while C2 moves neither much,
+   because v2's node total is mostly the servo pair's, the converter's and the
+   buffer's gates.
+2. Kept: C1 at 26.5 um with the converters at l = 6, which brings the cutoff
+   back (results above).
+
+SECOND_STATE
 
 Open
 ----
