@@ -1,7 +1,7 @@
 tomsqrtlowpass
 ==============
 
-tomsqrtlowpass is a tunable second-order low-pass filter in the square-root domain, a SKY130 hard macro used as the anti-alias filter ahead of an ADC. Its cutoff is 1.0 MHz within 3% after a production trim at 27 C at the three process corners; on mismatched parts see Trim yield. A 6-bit code tunes it over more than 5:1. It runs from one supply of 1.71 to 1.89 V over 0 to 70 C and draws 177.9 uA at typical with the top code (clean-clone CI run of commit bc42a3f, extracted core). The filter follows "The second order low pass filter design with a novel higher precision square-root circuit" (S. Menekay, R. C. Tarcan, H. Kuntman), sections 2 and 3, with its stacked-MOS geometric-mean cell in nfet_01v8_lvt.
+tomsqrtlowpass is a tunable second-order low-pass filter in the square-root domain, a SKY130 hard macro used as the anti-alias filter ahead of an ADC. Its cutoff is 1.0 MHz within 3% after a production trim at 27 C at the three process corners; on mismatched parts see Trim yield. A 6-bit code tunes it over more than 5:1. It runs from one supply of 1.71 to 1.89 V over 0 to 70 C and draws 177.9 uA at typical with the top code (clean-clone CI run of commit 95eb889, extracted core). The filter follows "The second order low pass filter design with a novel higher precision square-root circuit" (S. Menekay, R. C. Tarcan, H. Kuntman), sections 2 and 3, with its stacked-MOS geometric-mean cell in nfet_01v8_lvt.
 
 Every figure below names where it comes from. Figures marked "extracted core" are transistor-level runs of the whole filter in which gm_core is its extracted layout (with capacitance) and the other blocks are schematics. Figures marked "model" come from the Python model in model/, whose parameters are block runs on the same netlist at the same corner.
 
@@ -116,7 +116,7 @@ The table gives each row of the specification over the three sign-off corners tt
 
 Each cutoff is the -3 dB point against the passband gain at a fixed frequency, as the benches read it: row fc_typical against the gain at 1 kHz (ac bench), and the trimmed rows fc_trimmed, fc_drift, fc_code0 and fc_code63, like tune_ratio, against the gain at 10 kHz (trim and tune benches).
 
-Row offset is read at tuning code 12 with mid-scale trim, on 30 mismatch samples at tt_027C_1v80. The project's row offset_codes holds the same limit at codes 0 and 63 on the same samples. In the clean-clone CI run of commit bc42a3f (extracted core) the three codes read -8.7 to +9.3 mV (code 12), -8.7 to +9.4 mV (code 0) and -8.7 to +9.2 mV (code 63) at mean -/+ 3 sigma.
+Row offset is read at tuning code 12 with mid-scale trim, on 30 mismatch samples at tt_027C_1v80. The project's row offset_codes holds the same limit at codes 0 and 63 on the same samples. In the clean-clone CI run of commit 95eb889 (extracted core) the three codes read -8.7 to +9.3 mV (code 12), -8.7 to +9.4 mV (code 0) and -8.7 to +9.2 mV (code 63) at mean -/+ 3 sigma.
 
 .. include:: datasheet_tables.rst
    :end-before: .. _trim-figures:
@@ -125,7 +125,7 @@ Row offset is read at tuning code 12 with mid-scale trim, on 30 mismatch samples
 
 .. image:: plots/step_response.png
 
-Both plots are from the tune and step benches at tt_027C_1v80 in the clean-clone CI run of commit bc42a3f (extracted core).
+Both plots are from the tune and step benches at tt_027C_1v80 in the clean-clone CI run of commit 95eb889 (extracted core).
 
 Production trim
 ---------------
@@ -146,13 +146,13 @@ The table gives the cutoff at code 12 before trim (mid scale, at the corner), th
    :start-after: .. _trim-figures:
    :end-before: .. _cell-samples:
 
-In the clean-clone CI run of commit bc42a3f (extracted core, table above) the trim picked Vc codes 15, 13 and 16 and fine codes 7, 15 and 0 on the tt, ss and ff processes, and the trimmed cutoff held within 1.0 MHz +/-3% at every corner. The ss and ff processes use the fine range's two ends, so the range has no code left for a part beyond them, and this stands as an open item in the pending list.
+In the clean-clone CI run of commit 95eb889 (extracted core, table above) the trim picked Vc codes 15, 13 and 16 and fine codes 7, 15 and 0 on the tt, ss and ff processes, and the trimmed cutoff held within 1.0 MHz +/-3% at every corner. The ss and ff processes use the fine range's two ends, so the range has no code left for a part beyond them, and this stands as an open item in the pending list.
 
 The Vc string divides the voltage of an lvt diode, so its codes follow the lvt threshold and the search lands near the middle of the string at every corner. The error at I2 = 10 uA against Vc at each corner, with the string's codes 3 and 28 marked, is plotted below (cell_vc and vcdac_dc block benches, schematic, made by scripts/cell_vc_curves.py).
 
 .. image:: plots/cell_error_vc.png
 
-The cell error over the test triangle after the Vc search at each corner is shown below (extracted core, clean-clone CI run of commit bc42a3f). I1 is 1 uA, and I2 runs from 0 to 50 nA in 5 ms, to 10 uA in 1 ms, and back the same way, so the error is the cell's static error (the law's zero read on the two slopes agrees within 0.02 nA). Each cell's sink takes about 4% of Io less out of the middle node than Io, which places the stack's own zero below Ix = 0. The largest values lie in the middle of the triangle near I2 = 0.8 uA at tt and ff (+87 and +124 nA) and near I2 = 0.01 uA at ss (-88 nA).
+The cell error over the test triangle after the Vc search at each corner is shown below (extracted core, clean-clone CI run of commit 95eb889). I1 is 1 uA, and I2 runs from 0 to 50 nA in 5 ms, to 10 uA in 1 ms, and back the same way, so the error is the cell's static error (the law's zero read on the two slopes agrees within 0.02 nA). Each cell's sink takes about 4% of Io less out of the middle node than Io, which places the stack's own zero below Ix = 0. The largest values lie in the middle of the triangle near I2 = 0.8 uA at tt and ff (+87 and +124 nA) and near I2 = 0.01 uA at ss (-88 nA).
 
 .. image:: plots/cell_error.png
 
@@ -170,7 +170,7 @@ Io = (tune + 2) Iu, so the cutoff follows sqrt(tune + 2) in strong inversion. At
 
 .. image:: plots/cutoff_code.png
 
-The model's curve is built from the open-loop run at code 12 alone, with each block's response scaled in frequency by sqrt(Io) and the couplings held at their code 12 values. It agrees with the transistors at code 12 (model_agreement) but reads low at code 0 (0.19 against 0.26 MHz at tt_027C_1v80, 0.18 against 0.23 MHz at ss_000C_1v71, 0.17 against 0.28 MHz at ff_070C_1v89, model bench in the clean-clone CI run of commit bc42a3f, transistors with the extracted core), because the cells' lags do not scale as sqrt(Io) in weak inversion. At code 63 it reads 2.41 and 3.12 MHz at tt and ff against the transistors' 2.41 and 3.48 MHz, and 0.55 MHz at ss against 2.18 MHz. The ss figure at code 63 was not traced and stands in the pending list. The THD sweep runs the open loop at codes 0 and 63 as well.
+The model's curve is built from the open-loop run at code 12 alone, with each block's response scaled in frequency by sqrt(Io) and the couplings held at their code 12 values. It agrees with the transistors at code 12 (model_agreement) but reads low at code 0 (0.19 against 0.26 MHz at tt_027C_1v80, 0.18 against 0.23 MHz at ss_000C_1v71, 0.17 against 0.28 MHz at ff_070C_1v89, model bench in the clean-clone CI run of commit 95eb889, transistors with the extracted core), because the cells' lags do not scale as sqrt(Io) in weak inversion. At code 63 it reads 1.10, 2.18 and 2.92 MHz at tt, ss and ff against the transistors' 2.40, 2.17 and 3.48 MHz. The model's code 63 figure was not traced and stands in the pending list. The THD sweep runs the open loop at codes 0 and 63 as well.
 
 Distortion against amplitude
 ----------------------------
@@ -199,17 +199,17 @@ Start-up and test mode
 
 After a supply ramp of 10 us from 0 V the filter settles from its own operating point within the start-up row's time. The servo is held at zero correction until a delay of about 28 us after the ramp, and about 35 us after tm falls, has passed (servo_hold block bench, schematic), and then removes the part's offset with a time constant near 60 us at code 12 (servo_loop block bench, schematic).
 
-The delay is timed from the supply's first rise. On a slower ramp it ends before the cells can follow, and the servo's state runs toward its rail and comes back at about 0.5 mV/us. The recovery bench ramps the supply from 0 V in 1 ms at codes 0, 12 and 63 with each process's production trim codes. At ff_070C_1v89 the output was within 5 mV of its level after a 10 us ramp at the end of the ramp. It came within 5 mV 0.33 to 0.42 ms after the end of the ramp at tt_027C_1v80 and 0.70 to 0.85 ms after it at ss_000C_1v71 (code 63 the slowest). 2.5 ms after the ramp it lay within 0.001 mV of that level at every code and corner (rows ramp_recovery and excursion_recovery). The same bench steps the input by +200, -200, +400 and -400 mV for 10 us, and the output returned within 5 mV of that level in 0.13 to 123 us. These figures are from the clean-clone CI run of commit bc42a3f (extracted core). Ramps slower than 1 ms were not run. With tm asserted, cell A's Ix input and output leave the filter for ti2 and tio, ti1 takes the place of the bias block's 1 uA copy at the trimdac's input, and the servo is held. At tuning code 12 and fine code 8 the dacs copy ti1 1:1 into the Io of every cell and into the sink reference, so I1 and the current that each cell takes out again come from the tester's one current. At other codes the cells' Io is I1 scaled by (tune + 2)/14 and (0.70 + 0.04 fine)/1.02. With tm asserted and nothing on ti1 every dac output is zero, and on leaving test mode the dacs start again from the bias copy, as at power-up.
+The delay is timed from the supply's first rise. On a slower ramp it ends before the cells can follow, and the servo's state runs toward its rail and comes back at about 0.5 mV/us. The recovery bench ramps the supply from 0 V in 1 ms at codes 0, 12 and 63 with each process's production trim codes. At ff_070C_1v89 the output was within 5 mV of its level after a 10 us ramp at the end of the ramp. It came within 5 mV 0.25 to 0.41 ms after the end of the ramp at tt_027C_1v80 and 0.64 to 0.85 ms after it at ss_000C_1v71 (code 63 the slowest). 2.5 ms after the ramp it lay within 0.001 mV of that level at every code and corner (rows ramp_recovery and excursion_recovery). The same bench steps the input by +200, -200, +400 and -400 mV for 10 us, and the output returned within 5 mV of that level in 0.14 to 122 us. These figures are from the clean-clone CI run of commit 95eb889 (extracted core). Ramps slower than 1 ms were not run. With tm asserted, cell A's Ix input and output leave the filter for ti2 and tio, ti1 takes the place of the bias block's 1 uA copy at the trimdac's input, and the servo is held. At tuning code 12 and fine code 8 the dacs copy ti1 1:1 into the Io of every cell and into the sink reference, so I1 and the current that each cell takes out again come from the tester's one current. At other codes the cells' Io is I1 scaled by (tune + 2)/14 and (0.70 + 0.04 fine)/1.02. With tm asserted and nothing on ti1 every dac output is zero, and on leaving test mode the dacs start again from the bias copy, as at power-up.
 
 Model
 -----
 
-model/ is the filter's two state equations with every law and response taken from block runs on the netlist under test at the corner: the dacs' currents, each cell's one-way output on a grid of Ix, Io and Vc, the converters' laws (beta and VT), the integ mirrors, the replica that sets vcm, each block's AC response, the node admittances with the MIM series resistor, the couplings that no path carries, the servo's gain and offset, and the open loop's noise. It predicts the cutoff, peaking and DC levels, integrates the state equations for THD, and runs the production trim on itself. The model bench (benches/model_bench.py) prints it against the transistors at code 12 with mid-scale trim, which is row model_agreement. In the clean-clone CI run of commit bc42a3f the model bench read the model's cutoff at 1.0298, 0.9223 and 1.1808 MHz at tt, ss and ff (transistors 1.0290, 0.9148 and 1.1870 MHz), THD at 100 mVpp of -52.5, -49.3 and -48.5 dBc (transistors -49.9, -49.0 and -46.5 dBc), and an output noise estimate of 978, 882 and 1195 uVrms. The production trim run on the model picks Vc codes 14, 12 and 18 and fine codes 7, 11 and 3 at the corner's own supply and temperature.
+model/ is the filter's two state equations with every law and response taken from block runs on the netlist under test at the corner: the dacs' currents, each cell's one-way output on a grid of Ix, Io and Vc, the converters' laws (beta and VT), the integ mirrors, the replica that sets vcm, each block's AC response, the node admittances with the MIM series resistor, the couplings that no path carries, the servo's gain and offset, and the open loop's noise. It predicts the cutoff, peaking and DC levels, integrates the state equations for THD, and runs the production trim on itself. The model bench (benches/model_bench.py) prints it against the transistors at code 12 with mid-scale trim, which is row model_agreement. In the clean-clone CI run of commit 95eb889 the model bench read the model's cutoff at 1.0328, 0.9101 and 1.1880 MHz at tt, ss and ff (transistors 1.0317, 0.9156 and 1.1948 MHz), THD at 100 mVpp of -52.1, -49.3 and -48.3 dBc (transistors -49.6, -48.9 and -46.4 dBc), and an output noise estimate of 978, 879 and 1195 uVrms. The production trim run on the model picks Vc codes 14 and 18 and fine codes 7 and 3 at tt and ff at the corner's own supply and temperature. At ss it stopped, because the model's cutoff at code 12 was not monotonic in the fine code (codes 9 to 11).
 
 Unmet limits
 ------------
 
-These rows miss in the clean-clone CI run of commit bc42a3f (extracted core) and stand in the pending list with their best figures. Each has a design note in doc/ with the attempts made.
+These rows miss in the clean-clone CI run of commit 95eb889 (extracted core) and stand in the pending list with their best figures. Each has a design note in doc/ with the attempts made.
 
 .. list-table::
    :header-rows: 1

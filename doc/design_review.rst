@@ -561,13 +561,13 @@ The change that stops I1 near 2 Io from code 38 up, with a supply detector on th
      - serious
      - Headroom for cell C's Io source, or the hold of R34
      - recovery bench with the input held off vcm, on mismatch samples
-     - With the 3:2 turn of cell C (R40 on), v2 stays at least 290 mV above the input for v1 from 0.78 V to the supply at that corner (v1 sweep, hand run, extracted core, mismatch-free); closed
+     - With the 3:2 turn of cell C (R40 on), v2 stays at least 100 mV above the input for v1 from 0.78 V to the supply at that corner (v1 sweep, hand run, extracted core, mismatch-free); closed
    * - R36
      - The offset at code 0 fails its row on a sample with no normal state
      - serious
      - A cell whose copy error scales its output (finding 23)
      - offset bench at code 0, 30 samples (row offset_codes)
-     - Confirmed: -44.6 to +37.3 mV at code 0. After the 3:2 turn of cell C: -8.7 to +9.4 mV at code 0 and -8.7 to +9.2 mV at code 63 (clean-clone CI run of commit bc42a3f); met
+     - Confirmed: -44.6 to +37.3 mV at code 0. After the 3:2 turn of cell C: -8.7 to +9.4 mV at code 0 and -8.7 to +9.2 mV at code 63 (clean-clone CI run of commit 95eb889); met
    * - R37
      - A fixed detector threshold (1.45 V at ss 0 C) releases the servo before cell C can follow at code 63, so ramps slower than about 6 ms wind it up again, and so does a dip to 1.5 to 1.65 V
      - moderate
@@ -590,7 +590,7 @@ The change that stops I1 near 2 Io from code 38 up, with a supply detector on th
 Review of the 3:2 turn of cell C
 --------------------------------
 
-The change that turns cell C's output into C2 through a 3:2 copy, with C1 and C2 resized, was reviewed once by reading and hand calculation, by a reviewer that had no part in it and had only the specification, the plan and a description of the change (C1 at 24.6 um then). The converters at l = 6 and C1 at 26.5 um came after the review, from the first CI run of the change. Figures in the results are from the clean-clone CI run of commit bc42a3f (extracted core) unless named.
+The change that turns cell C's output into C2 through a 3:2 copy, with C1 and C2 resized, was reviewed once by reading and hand calculation, by a reviewer that had no part in it and had only the specification, the plan and a description of the change (C1 at 24.6 um then). The converters at l = 6 and C1 at 26.5 um came after the review, from the first CI run of the change. The narrowed I1 cascodes below code 38 came after the sweeps of R41. Figures in the results are from the clean-clone CI run of commit 95eb889 (extracted core) unless named.
 
 .. list-table::
    :header-rows: 1
@@ -613,19 +613,19 @@ The change that turns cell C's output into C2 through a 3:2 copy, with C1 and C2
      - serious
      - An I1 stop below the peak at every code
      - v1 sweeps at code 0 on the offset bench's samples
-     - See the note on the loop latch for the sweep's count; in pending under review-code0-second-state
+     - Confirmed on samples 14 and 21 of 30 (19 and 14 mV below the input with v1 at the supply). The I1 cascodes at w=3 below code 38 stop I1 near 8 Io, and v2 then stays 8 and 10 mV above the input (v1 sweeps, hand runs, extracted core; note on the loop latch). The thin margin is in pending under review-code0-margin
    * - R42
      - fc_trimmed close to its limit at ss with the fine code at 15
      - moderate
      - Recentre the cutoff at mid trim
      - trim bench at the three corners
-     - fc_typical 1.043 MHz; fc_trimmed 0.986 to 1.013 MHz at the three corners; the fine window stays in pending under trim-window
+     - fc_typical 1.046 MHz; fc_trimmed 0.988 to 1.016 MHz at the three corners; the fine window stays in pending under trim-window
    * - R43
      - Q at codes 0 and 63 and at ss and ff was shown only by the ac bench at tt, code 12
      - moderate
      - Size from the step at the three corners
      - step bench (stability)
-     - The first run missed stability at ff code 0 (13.8%); C1 at 26.5 um and the converters at l = 6: 0.009 to 6.1% over the codes and corners
+     - The first run missed stability at ff code 0 (13.8%, CI run of commit b06d0b1); C1 at 26.5 um and the converters at l = 6: 0.009 to 5.5% over the codes and corners
    * - R44
      - The 3:2 copy's w/l = 1 units give about 10 mV of sigma between the groups, which moves Q and f0 per part
      - moderate
@@ -637,7 +637,7 @@ The change that turns cell C's output into C2 through a 3:2 copy, with C1 and C2
      - moderate
      - Re-time the servo's hold
      - startup and recovery benches
-     - startup 0.35 to 13.5 us; after a 1 ms ramp 0 to 0.42 ms at tt and ff and 0.70 to 0.85 ms at ss, against 0.10 to 1.24 ms in the CI run of commit 7417bab
+     - startup 0.35 to 13.5 us; after a 1 ms ramp 0 to 0.41 ms at tt and ff and 0.64 to 0.85 ms at ss, against 0.10 to 1.24 ms in the CI run of commit 7417bab
    * - R46
      - M_1's path is referred to the input 1.5 times larger, so the noise estimate rises
      - minor
@@ -649,5 +649,5 @@ The change that turns cell C's output into C2 through a 3:2 copy, with C1 and C2
      - minor
      - Update them
      - model bench, make headroom
-     - The model reads the integ mirrors from block runs; model_agreement -0.52 to +0.82%. make headroom was not run again (pending item headroom)
+     - The model reads the integ mirrors from block runs; model_agreement -0.59 to +0.11%. make headroom was not run again (pending item headroom)
 

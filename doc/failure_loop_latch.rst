@@ -98,14 +98,17 @@ B's damping copy, so that I1 = I2 = IU at DC (about 0.375 Io at vcm at code
 0) and all three cells work at one Ix/Io. The model bench reads V1 at 531.8 mV
 against vcm at 533.6 mV at tt. C1 is 26.5 um a side and C2 13 um (18.1 and
 16.1 before), and the converters are l = 6 (beta 27 against 19 uA/V2), which
-holds the cutoff at code 12 (fc_typical 1.043 MHz, fc_trimmed 0.986 to 1.013
-MHz). In the clean-clone CI run of commit bc42a3f (extracted core) the offset
-read -8.7 to +9.4 mV at code 0 and -8.7 to +9.2 mV at code 63 at three sigma,
-THD at code 12 -49.9, -49.0 and -46.5 dBc at tt, ss and ff (-41.8, -40.2 and
+holds the cutoff at code 12 (fc_typical 1.046 MHz, fc_trimmed 0.988 to 1.016
+MHz). The I1 copy's cascodes are w=3 below code 38 (attempt 3). In the
+clean-clone CI run of commit 95eb889 (extracted core) the offset read -8.7 to
++9.4 mV at code 0 and -8.7 to +9.2 mV at code 63 at three sigma, THD at code
+12 -49.6, -48.9 and -46.4 dBc at tt, ss and ff (-41.8, -40.2 and
 -43.0 dBc in the CI run of commit 2cc59d5), and every row that held before
 still held. At ss_000C_1v71 code 63 with Vc 13 and fine 15, a v1 sweep keeps
-v2 at least 290 mV above the input from v1 = 0.78 V to the supply (hand run,
-extracted core, mismatch-free), against 68 mV before.
+v2 at least 100 mV above the input from v1 = 0.78 V to the supply, and at
+least 220 mV from 0.9 V up, with I1 stopping at 11.6 uA (hand run on a deck of
+the CI run of commit bc42a3f, extracted core, mismatch-free), against 68 mV
+before.
 
 Attempts for this case:
 
@@ -120,8 +123,25 @@ Attempts for this case:
    buffer's gates.
 2. Kept: C1 at 26.5 um with the converters at l = 6, which brings the cutoff
    back (results above).
+3. Second DC state on two samples. v1 sweeps at code 0 on the 30 offset
+   samples with attempt 2 (decks of the clean-clone CI run of commit bc42a3f,
+   extracted core) found v2 - in crossing zero once on 28 samples and twice on
+   samples 14 and 21. Those two were above the input from about 165 nA to
+   1.4 uA of I1 and 19 and 14 mV below it with v1 at the supply, where the
+   full-width cascodes let I1 run to 1.93 and 1.81 uA (about 13 Io). Both came
+   up in the normal state after the 10 us ramp, but a slow ramp or an
+   excursion could leave them in the other. With the switched I1 cascodes at
+   w=2 (w=4 below code 38) sample 14 stopped at 1.33 uA only 2 mV above the
+   input. Kept: w=1 (w=3 below code 38), where I1 stops at 1.14 and 1.12 uA
+   and v2 stays 8 and 10 mV above the input up to the supply (same decks). The
+   other 28 samples were not swept again. On them v2 stayed above the input
+   from the crossing up to the former stop, and the narrower cascodes cut I1
+   off earlier on that curve (reasoning, not a run). THD at code 12 read -49.6
+   and -48.9 dBc at tt and ss and the step at ff 5.5, 0.21 and 1.6% at codes
+   0, 12 and 63 (hand runs of the same run's decks).
 
-SECOND_STATE
+The margin on samples 14 and 21 is 8 and 10 mV, with the input at vcm. It was
+not read with the input held off vcm.
 
 Open
 ----

@@ -42,6 +42,20 @@ def electrical(run):
     return lines
 
 
+def model_trim(run, corner):
+    """The model's own trim codes, or the reason that the model bench printed for a trim that stopped."""
+    log = run / "spec" / "model" / corner / "command.log"
+    if not log.exists():
+        raise SystemExit(f"{log} is missing")
+    found = records.spicerun.values(log.read_text())
+    if "trim_vc_code" in found and "trim_fine_code" in found:
+        return f"{found['trim_vc_code'][-1]:.0f}, {found['trim_fine_code'][-1]:.0f}"
+    stopped = [line[2:].strip() for line in log.read_text().splitlines() if line.startswith("* production trim on the model stopped")]
+    if not stopped:
+        raise SystemExit(f"{log} printed no trim codes and no stop")
+    return stopped[-1].replace("production trim on the model ", "")
+
+
 def trim(run):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - corner", "     - cutoff at mid trim (MHz)",
              "     - vc code", "     - fine code", "     - trimmed cutoff at 27 C (MHz)", "     - drift to 0 / 70 C (%)",
@@ -55,11 +69,9 @@ def trim(run):
         drift = printed(run, "trim", corner, "command.log", "drift_pct")
         mid = printed(run, "model", corner, "command.log", "cell_error_mid_ua")
         searched = printed(run, "cell", corner, "command.log", "err_ua")
-        model_vc = printed(run, "model", corner, "command.log", "trim_vc_code")
-        model_fine = printed(run, "model", corner, "command.log", "trim_fine_code")
         lines += [f"   * - {corner}", f"     - {untrimmed[-1]:.4g}", f"     - {vc[-1]:.0f}", f"     - {fine[-1]:.0f}",
                   f"     - {shown(trimmed)}", f"     - {drift[0]:+.1f} / {drift[-1]:+.1f}", f"     - {mid[-1]:.3f}",
-                  f"     - {searched[-1]:.3f}", f"     - {model_vc[-1]:.0f}, {model_fine[-1]:.0f}"]
+                  f"     - {searched[-1]:.3f}", f"     - {model_trim(run, corner)}"]
     return lines
 
 

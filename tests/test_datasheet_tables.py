@@ -42,3 +42,25 @@ def test_a_sample_that_did_not_finish_is_listed_as_not_read(tmp_path):
     (folder / "command.log").write_text("* vc search corner\n")
     rows = [line.split("- ", 1)[1] for line in datasheet_tables.samples(tmp_path)[7:]]
     assert rows[4:] == ["2", "not read", "the run did not finish", "not read"]
+
+
+def model_log(run, text, corner="ss_000C_1v71"):
+    folder = run / "spec" / "model" / corner
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_model_trim_codes(tmp_path):
+    model_log(tmp_path, "trim_vc_code = 12\ntrim_fine_code = 11\n")
+    assert datasheet_tables.model_trim(tmp_path, "ss_000C_1v71") == "12, 11"
+
+
+def test_model_trim_that_stopped_gives_its_reason(tmp_path):
+    model_log(tmp_path, "* production trim on the model stopped: cutoff at code 10 is not monotonic\nfc_err_pct = 0.5\n")
+    assert datasheet_tables.model_trim(tmp_path, "ss_000C_1v71") == "stopped: cutoff at code 10 is not monotonic"
+
+
+def test_model_trim_with_neither_fails(tmp_path):
+    model_log(tmp_path, "fc_err_pct = 0.5\n")
+    with pytest.raises(SystemExit):
+        datasheet_tables.model_trim(tmp_path, "ss_000C_1v71")

@@ -20,7 +20,7 @@ tomsqrtlowpass is a tunable second-order low-pass filter built in the square-roo
 
 Three square-law converters turn the input and the two state voltages into currents Ix = beta (Vx - VT)^2, with beta near 27 uA/V^2 (nfet_01v8_lvt w=2 l=6, sqlaw_beta block bench at tt, schematic). Each geometric-mean cell returns sqrt(Io Ix) = g (Vx - VT), with g = sqrt(Io beta), and integ turns cell C's output into C2 through a 3:2 PMOS copy, the ratio of cell B's damping copy, so the integrators see g (U - V2) and (3/2) g (V1 - V2). At DC therefore I1 = I2 = IU, and all three cells work at the same Ix/Io whatever their law, so Q = sqrt(1.5 C2/C1)/1.5 and f0 = g/(2 pi C2) in node totals (Q = 2/3 at C1 = 1.5 C2). The cutoff therefore follows sqrt(Io), and Io is set by the tuning code and the fine trim. At code 0 the cells run in weak inversion (inversion coefficient near 0.6), at code 12 near 3.5 and at code 63 near 20 (doc/headroom.rst).
 
-Each PMOS copy in sqlaw is a diode with a cascode on vcp, so it can carry only a few times Io before the diode runs out of source-drain voltage, and the current that a cell sees stops rising there. At the top codes cell C runs out of headroom first: at ss_000C_1v71, code 63 and fine 15 its output peaks near I1 = 1.5 Io and falls beyond, where a second DC state with v1 at the supply and v2 below the input, in which the filter passes nothing, could form. From code 38 up (where Icm is held) the I1 copy's cascodes therefore keep a quarter of their width, and I1 stops near 2 Io (11.3 uA at that corner). With v1 forced anywhere from 0.78 V to the supply, v2 then stays at least 290 mV above the input there (v1 sweep with the trim codes Vc 13 and fine 15, hand run, extracted core, mismatch-free; see doc/failure_loop_latch.rst). At code 0 the cells run in weak inversion, where a cell's output peaks near Ix = 4 Io and falls beyond. Because cell C's turn copies 3:2, I1 sits at IU (0.375 Io with the input at vcm), well below that peak.
+Each PMOS copy in sqlaw is a diode with a cascode on vcp, so it can carry only a few times Io before the diode runs out of source-drain voltage, and the current that a cell sees stops rising there. At the top codes cell C runs out of headroom first: at ss_000C_1v71, code 63 and fine 15 its output peaks near I1 = 1.5 Io and falls beyond, where a second DC state with v1 at the supply and v2 below the input, in which the filter passes nothing, could form. The I1 copy's cascodes are therefore narrow, w=3 of 8 below code 38 and w=2 from code 38 up (where Icm is held), so I1 stops near 8 Io at code 0 and near 2 Io at the top codes (11.6 uA at that corner). With v1 forced anywhere from 0.78 V to the supply, v2 then stays at least 100 mV above the input there, and at least 220 mV from 0.9 V up (v1 sweep with the trim codes Vc 13 and fine 15 on a deck of the clean-clone CI run of commit bc42a3f, hand run, extracted core, mismatch-free; see doc/failure_loop_latch.rst). At code 0 the cells run in weak inversion, where a cell's output peaks near Ix = 4 Io and falls beyond. Because cell C's turn copies 3:2, I1 sits at IU (0.375 Io with the input at vcm), well below that peak. On two of 30 mismatch samples cell C's output still fell below the level that v2 needs beyond about 10 Io, and the stop near 8 Io keeps v1 out of that region (v1 sweeps on the offset bench's samples, hand runs, extracted core).
 
 ## Geometric-mean cell
 
@@ -36,7 +36,7 @@ Vc comes from a 32-tap res_high_po string fed with 8 uA from a copy of the bias 
 
 ## Offset loop
 
-The cells' outputs are differences of currents two to three times their own size, so their mismatch reaches the input amplified. The servo compares v2 with the input (through a 200 kOhm and 1 pF filter on the input side) in a pfet_01v8_lvt pair of about 5 nA, integrates the difference on its own 9.4 pF MIM, and injects a correction into v1 from an output stage biased by ioz, an Io copy. Its unity-gain frequency is therefore a fixed fraction of f0, about 0.0023 (2.4 kHz at code 12, time constant 59 us, servo_loop block bench, tt). While held, the servo's state is parked at its reset level and its load and tail are precharged. The hold ends about 28 us after the supply ramp and about 35 us after tm falls (servo_hold block bench, 24.6 to 31.5 us and 31.8 to 37.7 us over the crossings). The delay is timed from the supply's first rise, so on a slow ramp the hold ends before the cells can follow and the state runs toward its rail. After a 1 ms ramp the output is within 5 mV of its level at the end of the ramp at ff, 0.33 to 0.42 ms after it at tt and 0.70 to 0.85 ms after it at ss (recovery bench, extracted core, CI run of commit bc42a3f). A mismatched part's offset then settles with the servo's time constant: in the servo_loop block bench (tt, code 12) a 30 mV error is down to 1.8 mV 200 us and to 0.34 mV 300 us after the supply ramp. The offset bench reads each sample at least seven servo time constants after the release, and at least 560 us after the ramp (1.14 ms at code 0).
+The cells' outputs are differences of currents two to three times their own size, so their mismatch reaches the input amplified. The servo compares v2 with the input (through a 200 kOhm and 1 pF filter on the input side) in a pfet_01v8_lvt pair of about 5 nA, integrates the difference on its own 9.4 pF MIM, and injects a correction into v1 from an output stage biased by ioz, an Io copy. Its unity-gain frequency is therefore a fixed fraction of f0, about 0.0023 (2.4 kHz at code 12, time constant 59 us, servo_loop block bench, tt). While held, the servo's state is parked at its reset level and its load and tail are precharged. The hold ends about 28 us after the supply ramp and about 35 us after tm falls (servo_hold block bench, 24.6 to 31.5 us and 31.8 to 37.7 us over the crossings). The delay is timed from the supply's first rise, so on a slow ramp the hold ends before the cells can follow and the state runs toward its rail. After a 1 ms ramp the output is within 5 mV of its level at the end of the ramp at ff, 0.25 to 0.41 ms after it at tt and 0.64 to 0.85 ms after it at ss (recovery bench, extracted core, CI run of commit 95eb889). A mismatched part's offset then settles with the servo's time constant: in the servo_loop block bench (tt, code 12) a 30 mV error is down to 1.8 mV 200 us and to 0.34 mV 300 us after the supply ramp. The offset bench reads each sample at least seven servo time constants after the release, and at least 560 us after the ramp (1.14 ms at code 0).
 
 ## Ports
 
@@ -71,43 +71,43 @@ Every row of the specification and the project's own rows, from the last full si
 
 | Row | Limit | Unit | tt_027C_1v80 | ss_000C_1v71 | ff_070C_1v89 | Status |
 |---|---|---|---|---|---|---|
-| fc_typical | min 0.98, max 1.08 | MHz | 1.043 | not required | not required | met |
-| stopband | min 30 | dB | 33.69 | 35.7 | 32.76 | met |
-| stability | max 10 | % | 0.01258 to 0.1605 | 0.009415 to 0.08858 | 0.2085 to 6.105 | met |
-| startup | max 20 | us | 0.38 to 6.219 | 1.929 to 13.51 | 0.3523 to 4.862 | met |
-| fc_trimmed | min 0.97, max 1.03 | MHz | 1.003 to 1.013 | 0.986 to 0.9933 | 0.9923 to 1.003 | met |
-| fc_drift | min -15, max 15 | % | -7.692 to 6.952 | -8.161 to 7.08 | -6.03 to 6.673 | met |
-| tune_ratio | min 5 |  | 9.141 | 9.569 | 12.47 | met |
-| fc_code0 | max 0.5 | MHz | 0.2549 | 0.267 | 0.2383 | met |
-| fc_code63 | min 2 | MHz | 2.374 | 2.313 | 2.539 | met |
+| fc_typical | min 0.98, max 1.08 | MHz | 1.046 | not required | not required | met |
+| stopband | min 30 | dB | 33.67 | 35.69 | 32.68 | met |
+| stability | max 10 | % | 0.01258 to 0.161 | 0.009415 to 0.08858 | 0.2092 to 5.5 | met |
+| startup | max 20 | us | 0.38 to 6.217 | 1.944 to 13.52 | 0.351 to 4.827 | met |
+| fc_trimmed | min 0.97, max 1.03 | MHz | 1.005 to 1.016 | 0.9876 to 0.9962 | 0.9943 to 1.006 | met |
+| fc_drift | min -15, max 15 | % | -7.55 to 6.87 | -8.049 to 7.01 | -5.804 to 6.572 | met |
+| tune_ratio | min 5 |  | 9.11 | 9.54 | 12.43 | met |
+| fc_code0 | max 0.5 | MHz | 0.2547 | 0.2668 | 0.2377 | met |
+| fc_code63 | min 2 | MHz | 2.364 | 2.305 | 2.526 | met |
 | cell_error | max 0.1 | uA | 0.08721 | 0.08767 | 0.124 | missed |
-| peaking | max 0.5 | dB | 0.06979 | 0.03621 | 0.09744 | met |
-| thd | max -35 | dBc | -49.87 | -49.04 | -46.51 | met |
-| offset | min -15, max 15 | mV | -8.733 to 9.271 | not required | not required | met |
-| startup_level | min -50, max 50 | mV | -4.449 to 5.324 | -4.922 to 4.797 | -4.601 to 6.921 | met |
+| peaking | max 0.5 | dB | 0.06981 | 0.03622 | 0.09749 | met |
+| thd | max -35 | dBc | -49.56 | -48.94 | -46.42 | met |
+| offset | min -15, max 15 | mV | -8.733 to 9.272 | not required | not required | met |
+| startup_level | min -50, max 50 | mV | -4.445 to 5.322 | -4.922 to 4.799 | -4.63 to 6.934 | met |
 | supply_current | max 400 | uA | 177.9 | not required | not required | met |
-| model_agreement | min -3, max 3 | % | 0.08257 | 0.8163 | -0.5233 | met |
-| thd_stretch | max -40 | dBc | -49.87 | -49.04 | -46.51 | stretch, met |
-| noise | max 300 | uVrms | 933.6 | 843.8 | 1127 | stretch, missed |
+| model_agreement | min -3, max 3 | % | 0.105 | -0.5932 | -0.5673 | met |
+| thd_stretch | max -40 | dBc | -49.56 | -48.94 | -46.42 | stretch, met |
+| noise | max 300 | uVrms | 933.6 | 843.5 | 1127 | stretch, missed |
 | step_swing | min 90, max 110 | mV | 95.4 to 98.52 | 95.59 to 98.22 | 94.36 to 98.45 | met |
-| code_change | min -50, max 50 | mV | 3.479 to 4.805 | 4.675 to 6.089 | -3.455 to 5.936 | met |
+| code_change | min -50, max 50 | mV | 3.568 to 4.543 | 4.675 to 6.081 | -3.097 to 5.893 | met |
 | cell_error_held | max 0.1 | uA | 0.08721 | 0.08769 | 0.1246 | missed |
 | cell_static | max 1 | nA | 0.0156 | 0.0156 | 3.469e-09 | met |
 | trim_vc_code | min 3, max 28 |  | 15 | 13 | 16 | met |
-| thd_trimmed | max -35 | dBc | -48.89 | -53.67 | -39.63 | met |
+| thd_trimmed | max -35 | dBc | -48.58 | -53.59 | -39.63 | met |
 | tune_law | min -2, max 2 | % | -0.03469 to 0.04497 | -0.04848 to 0.0411 | -0.05974 to 0.3375 | met |
 | icm_law | min -2, max 2 | % | -0.04865 to 0.01917 | -0.06983 to 0.02105 | -0.0748 to 0.1011 | met |
 | cell_slope | min 0 |  | 0.09896 to 0.3404 | 0.08915 to 0.1726 | 0.1007 to 0.3462 | met |
-| step0_overshoot | max 10 | % | 0 to 577.8 | not required | not required | missed |
-| step0_swing | min 90, max 110 | mV | -27.82 to 1012 | not required | not required | missed |
-| servo_lift | min -0.5, max 0.5 | % | -0.9687 to 3.289 | -0.8558 to 2.31 | -2.539 to 4.118 | missed |
-| ramp_recovery | min -5, max 5 | mV | -0.0004 to 0 | 0 to 0 | 0 to 0 | met |
-| excursion_recovery | min -5, max 5 | mV | -0.0004 to 0.0003 | -0.0002 to 0.0001 | -0.0001 to 0.0001 | met |
-| offset_codes | min -15, max 15 | mV | -8.732 to 9.353 | not required | not required | met |
+| step0_overshoot | max 10 | % | 0 to 577.5 | not required | not required | missed |
+| step0_swing | min 90, max 110 | mV | -27.75 to 1012 | not required | not required | missed |
+| servo_lift | min -0.5, max 0.5 | % | -0.9699 to 3.286 | -0.8571 to 2.307 | -2.54 to 4.114 | missed |
+| ramp_recovery | min -5, max 5 | mV | -0.0006 to 0 | 0 to 0.0002 | 0 to 0 | met |
+| excursion_recovery | min -5, max 5 | mV | -0.0006 to 0.0001 | -0.0001 to 0.0004 | -0.0001 to 0.0001 | met |
+| offset_codes | min -15, max 15 | mV | -8.733 to 9.353 | not required | not required | met |
 
-Figures from the full sign-off run of `.ci/run` on a clean clone of commit bc42a3f (2026-12-24 23:42 UTC to 2026-12-25 00:08 UTC, with a copy of shared/ beside it and an empty HOME, 25 min 19 s for the whole of `.ci/run` on 8 cores), every figure on the extracted core: gm_core alone, extracted from its layout with its capacitance (configured in values.csv); gm_core extracted from its layout with its capacitance, the other blocks from their schematics (schematic in values.csv).
+Figures from the full sign-off run of `.ci/run` on a clean clone of commit 95eb889 (2026-12-25, 01:07 to 01:36 UTC, with a copy of shared/ beside it and an empty HOME, 28 min 50 s for the whole of `.ci/run` on 8 cores, with one hand simulation running beside it for its first minutes), every figure on the extracted core: gm_core alone, extracted from its layout with its capacitance (configured in values.csv); gm_core extracted from its layout with its capacitance, the other blocks from their schematics (schematic in values.csv).
 
-Only rows printed as met are met. The rows that miss stand in signoff/pending, which CI prints, each with its best figure and the note in doc/ that records its attempts, together with the open design items of the review. The three planted faults were caught in the run: the servo input filter bypassed (row stopband, 15.5 to 16.1 dB), the integ copy of cell C drawn twice its size (row fc_typical, 2.08 MHz) and a gate drawn on the wrong net in the core (LVS). Design failures met so far are described in doc/, the review table is doc/design_review.rst, the headroom table doc/headroom.rst, the crossings doc/crossings.rst and the spread of the cutoff between the processes doc/spread_table.rst.
+Only rows printed as met are met. The rows that miss stand in signoff/pending, which CI prints, each with its best figure and the note in doc/ that records its attempts, together with the open design items of the review. The three planted faults were caught in the run: the servo input filter bypassed (row stopband, 15.5 to 16.1 dB), the integ copy of cell C drawn twice its size (row fc_typical, 2.09 MHz) and a gate drawn on the wrong net in the core (LVS). Design failures met so far are described in doc/, the review table is doc/design_review.rst, the headroom table doc/headroom.rst, the crossings doc/crossings.rst and the spread of the cutoff between the processes doc/spread_table.rst.
 
 ## Tools
 
