@@ -4,8 +4,8 @@
 * converters at l = 6, beta about 27 uA/V2 (19 at l = 10), which holds the cutoff at code 12 with
 * the larger c1 that the 3:2 turn of cell c and the code 0 step need; vcm sits 0.13 V above vt at code 12
 * w = 2 cuts the kit's narrow-width spread of beta from ss to ff to 1.04 (1.10 at w = 0.86)
-* with i1 = iu the top of the input at code 63 drives i1 to about three quarters of its swing at
-* l = 10 with the 1:1 turn, inside cell c's range at ss
+* with i1 = iu the top of the input at code 63 drives i1 to about half its value at l = 10 with
+* the 1:1 turn (hand estimate), inside cell c's range at ss
 xmu du in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1 d1 v1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2 d2 v2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
