@@ -13,7 +13,7 @@ Three square-law converters turn the input U and the state voltages V1 and V2 in
 * C1 dV1/dt = sqrt(Io IU) - sqrt(Io I2)
 * C2 dV2/dt = (3/2) sqrt(Io I1) - (3/2) sqrt(Io I2)
 
-which is a biquad with f0 = sqrt(Io beta) / (2 pi C2) and Q = sqrt(1.5 C2/C1) / 1.5, which is 2/3 at C1 = 1.5 C2 (node totals). Cell C's output reaches C2 through a 3:2 copy, so at DC I1 = I2 = IU and the three cells work at one operating point. The cutoff therefore follows sqrt(Io), and Io is set by the tuning code and the fine trim. A slow offset loop (servo) compares V2 with the input and injects a correction into V1, so the DC output follows the input whatever the cells' mismatch. A PMOS source follower drives the ADC's 2 pF sampling capacitor.
+which is a biquad with f0 = sqrt(Io beta) / (2 pi C2) and Q = sqrt(1.5 C2/C1) / 1.5, which is 2/3 at C1 = 1.5 C2 (node totals). The sized totals are C1 = 1.56 pF and C2 = 0.56 pF at tt, a static Q of 0.49 (model bench, clean-clone CI run of commit 95eb889, model), and the cells' own lags raise the Q that the response shows. Cell C's output reaches C2 through a 3:2 copy, so at DC I1 = I2 = IU and the three cells work at one operating point. The cutoff therefore follows sqrt(Io), and Io is set by the tuning code and the fine trim. A slow offset loop (servo) compares V2 with the input and injects a correction into V1, so the DC output follows the input whatever the cells' mismatch. A PMOS source follower drives the ADC's 2 pF sampling capacitor.
 
 ::
 

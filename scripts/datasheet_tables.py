@@ -44,16 +44,17 @@ def electrical(run):
 
 def model_trim(run, corner):
     """The model's own trim codes, or the reason that the model bench printed for a trim that stopped."""
-    log = run / "spec" / "model" / corner / "command.log"
-    if not log.exists():
-        raise SystemExit(f"{log} is missing")
-    found = records.spicerun.values(log.read_text())
-    if "trim_vc_code" in found and "trim_fine_code" in found:
-        return f"{found['trim_vc_code'][-1]:.0f}, {found['trim_fine_code'][-1]:.0f}"
-    stopped = [line[2:].strip() for line in log.read_text().splitlines() if line.startswith("* production trim on the model stopped")]
-    if not stopped:
-        raise SystemExit(f"{log} printed no trim codes and no stop")
-    return stopped[-1].replace("production trim on the model ", "")
+    try:
+        vc = printed(run, "model", corner, "command.log", "trim_vc_code")
+        fine = printed(run, "model", corner, "command.log", "trim_fine_code")
+        return f"{vc[-1]:.0f}, {fine[-1]:.0f}"
+    except RuntimeError:
+        log = run / "spec" / "model" / corner / "command.log"
+        stopped = [line[2:].strip() for line in log.read_text().splitlines()
+                   if line.startswith("* production trim on the model stopped")]
+        if not stopped:
+            raise SystemExit(f"{log} printed no trim codes and no stop")
+        return stopped[-1].replace("production trim on the model ", "")
 
 
 def trim(run):
