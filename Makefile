@@ -1,6 +1,6 @@
 CONFIG := signoff/tomsqrtlowpass.toml
 CORNER := tt_027C_1v80
-BENCHES := ac tune thd step startup change idd noise codes slope step0 lift offset recovery cell trim model
+BENCHES := ac tune thd step startup change idd noise codes slope step0 lift offset held recovery cell trim model
 PYTHON ?= python3
 
 .PHONY: sim test signoff blocks headroom crossings spread thd-sweep trim-yield cell-samples plots layout clean

@@ -118,6 +118,8 @@ Each cutoff is the -3 dB point against the passband gain at a fixed frequency, a
 
 Row offset is read at tuning code 12 with mid-scale trim, on 30 mismatch samples at tt_027C_1v80. The project's row offset_codes holds the same limit at codes 0 and 63 on the same samples. In the clean-clone CI run of commit 95eb889 (extracted core) the three codes read -8.7 to +9.3 mV (code 12), -8.7 to +9.4 mV (code 0) and -8.7 to +9.2 mV (code 63) at mean -/+ 3 sigma.
 
+Rows held_latch and held_offset hold the input at vcm + 20 and vcm + 50 mV at code 0 from a 10 us supply ramp on the same samples and read each part 2.5 ms later. On samples 14 and 21 v1 settles at the supply and the output does not follow the input (Unmet limits).
+
 .. include:: datasheet_tables.rst
    :end-before: .. _trim-figures:
 
@@ -226,6 +228,9 @@ These rows miss in the clean-clone CI run of commit 95eb889 (extracted core) and
    * - step0_overshoot, step0_swing
      - 8 and 21 of 30 mismatch samples outside the row at code 0
      - a clamped cell at the step's -50 mV end (doc/failure_code0_mismatch_clamp.rst)
+   * - held_latch, held_offset
+     - 2 of 30 mismatch samples with v1 at the supply at code 0 with the input held at vcm + 20 and + 50 mV, -39.4 mV at 3 sigma at + 50 mV (held bench, signoff sim of commit 8c7c5ff's design)
+     - cell C's largest output on those samples lies below what v2 needs, from the weak-inversion mismatch of the cells' copies (doc/failure_loop_latch.rst)
    * - noise (stretch)
      - 844 to 1127 uVrms
      - stretch row, not met

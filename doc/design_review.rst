@@ -613,7 +613,7 @@ The change that turns cell C's output into C2 through a 3:2 copy, with C1 and C2
      - serious
      - An I1 stop below the peak at every code
      - v1 sweeps at code 0 on the offset bench's samples
-     - Confirmed on samples 14 and 21 of 30 (19 and 14 mV below the input with v1 at the supply). The I1 cascodes at w=3 below code 38 stop I1 near 8 Io, and v2 then stays 8 and 10 mV above the input (v1 sweeps, hand runs, extracted core; note on the loop latch). The thin margin is in pending under review-code0-margin
+     - Confirmed on samples 14 and 21 of 30 (19 and 14 mV below the input with v1 at the supply). The I1 cascodes at w=3 below code 38 stop I1 near 8 Io, and v2 then stays 8 and 10 mV above the input (v1 sweeps, hand runs, extracted core; note on the loop latch). With the input held off vcm the margin is gone (R48)
    * - R42
      - fc_trimmed close to its limit at ss with the fine code at 15
      - moderate
@@ -650,4 +650,9 @@ The change that turns cell C's output into C2 through a 3:2 copy, with C1 and C2
      - Update them
      - model bench, make headroom
      - The model reads the integ mirrors from block runs; model_agreement -0.59 to +0.11%. make headroom was not run again (pending item headroom)
-
+   * - R48
+     - Code 0, input held at vcm + 20 or + 50 mV on mismatch samples: v1 settles at the supply
+     - serious
+     - Larger copies, a 2:1 turn; none kept
+     - held bench, 30 samples
+     - 2 of 30 latched; in pending

@@ -140,8 +140,79 @@ Attempts for this case:
    and -48.9 dBc at tt and ss and the step at ff 5.5, 0.21 and 1.6% at codes
    0, 12 and 63 (hand runs of the same run's decks).
 
-The margin on samples 14 and 21 is 8 and 10 mV, with the input at vcm. It was
-not read with the input held off vcm.
+With the input at vcm, v2 held at the input and v1 ramped from 0.25 V to the
+supply, the net current into v2 changes sign once on all 30 offset samples at
+code 0 (hand runs of the offset bench's sample decks, extracted core, design of
+commit 8c7c5ff), so each has one DC state there.
+
+Code 0 with the input held off vcm
+----------------------------------
+
+Symptom. The held bench (benches/held.py) holds the input at vcm + 20 and
+vcm + 50 mV from a 10 us supply ramp at code 0 with mid-scale codes and reads
+each of the offset bench's 30 samples 2.5 ms after the ramp. On the design of
+commit 8c7c5ff, samples 14 and 21 end with v1 within 17 and 22 mV of the supply
+at + 20 mV and within 15 mV at + 50 mV, and their outputs end up to 13.9 mV
+(+ 20 mV) and 42.7 mV (+ 50 mV) below the mismatch-free part's. Row held_latch reads 2 of 30
+at both levels and row held_offset -39.4 mV at three sigma at + 50 mV (signoff
+sim at tt_027C_1v80, extracted core). With the input at vcm - 50 mV, sample 11
+ends with v1 at 25 mV and its output 37 mV above the mismatch-free part's
+(same bench, hand run).
+
+Cause. With v2 held at the input by a source and v1 ramped (hand runs of the
+offset bench's sample decks at tt_027C_1v80, code 0, extracted core), the three
+cells' Io agree within 0.4% (143 nA), but cell C's output at the I1 stop is
+2.03 Io on the mismatch-free part and on sample 14 only 0.93 Io, past a peak of
+1.02 Io, while cell C's 3:2 turn reads 1.31 against 1.55. With v2 free and v1
+ramped on the same deck, v2 stays at least 2.2 mV below an input at
+vcm + 20 mV for every v1, so sample 14 has no state with v2 at the input and
+settles with v1 at the supply. Over the 30 samples cell C's output spreads by
+26% (one sigma about the mean) near Ix = 0.5 and 2 Io and by 31% at its
+largest. At code 0 every copy in the cell works in weak inversion, where a current's mismatch is the pair's
+threshold mismatch over n UT, and the cell's output is the difference of I3 and
+(Io + Ix)/2, so each copy's error is a share of I3 rather than of the output.
+The I3 copy pair xmd/xmdc (pfet_01v8_lvt 4.8/0.6, 9 mV of pair sigma from the
+kit's 10.9 mV um) alone gives about 25% of I3 by hand estimate. With v2 held
+at the input at vcm + 50 mV (schematic core, the same 30 seeds), nine times
+the pair's area and four times that of integ's turns cut the spread of the net
+current into v2 at the I1 stop from 0.86 to 0.57 Io, and four times the area
+of the cells' output copies to 0.51 Io. 25 times the area of the pair, the
+sink copies, the output copies or the turns on top of that moved it by less
+than 0.03 Io.
+
+Attempts for this case:
+
+1. The I3 copy pair at w=14.4 l=1.8 (nine times the area), the cells' output
+   copies at w=2 l=2, integ's turn units at w=2 l=2 and w=4 l=2, and cell C's
+   turn at 2:1, a third above cell B's damping copy, so that cell C's largest
+   output clears what v2 needs, with C1 at 30.6 um and R1 at l = 3 to hold Q
+   and f0 by the state equations. Drawn and extracted (gm_core SIGNOFF PASS).
+   held_latch read 0 of 30 at + 20 mV and 1 of 30 at + 50 mV (sample 11) and
+   held_offset 12.6 mV at three sigma, but fc_typical read 1.425 MHz, the step
+   at ff_070C_1v89 code 0 overshot 166% with a 400 mV swing, the trim bench's
+   operating point failed at ss_000C_1v71 and cell_slope read -0.040 (full
+   sign-off run on the working tree, 17 of 33 rows). The overshoot at ff was
+   not traced further.
+2. Cell C's turn at 2:1 alone (four w=1 l=1 units, C1 30.6 um, R1 l = 3), core
+   unchanged. held_latch read 0 of 30 at + 20 mV but still 2 of 30 at + 50 mV
+   (samples 14 and 21), and one more part settled with its output 918 mV above
+   the mismatch-free part's. fc_typical read 1.097 MHz, the step at ff
+   overshot 11.6% and the step's operating point at ss_000C_1v71 failed, so
+   that bench started from ngspice's transient fallback (signoff sim at each
+   corner, extracted core).
+3. As attempt 2 with C1 at 33 um, R1 at l = 2.6 and C2 at 13.5 um, to bring the
+   cutoff and the damping back: fc_typical read 0.866 MHz and the step at
+   ss_000C_1v71 again started from the transient fallback (125.7% overshoot)
+   (signoff sim, extracted core).
+
+None was kept, so the design is that of commit 8c7c5ff and both rows stand in
+the pending list with the figures above. At code 0 the cells' copies would need
+about half of their present mismatch, or the cells would have to leave weak
+inversion there. Larger copies alone broke the cutoff and the damping
+(attempt 1, and attempt 3 of the note on the code 0 step), and a larger turn
+moved the cutoff and broke the operating point at ss (attempts 2 and 3). The
+cell whose copy errors scale its output (design review, finding 23) is the
+change that this needs.
 
 Open
 ----

@@ -20,7 +20,7 @@ tomsqrtlowpass is a tunable second-order low-pass filter built in the square-roo
 
 Three square-law converters turn the input and the two state voltages into currents Ix = beta (Vx - VT)^2, with beta near 27 uA/V^2 (nfet_01v8_lvt w=2 l=6, sqlaw_beta block bench at tt, schematic). Each geometric-mean cell returns sqrt(Io Ix) = g (Vx - VT), with g = sqrt(Io beta), and integ turns cell C's output into C2 through a 3:2 PMOS copy, the ratio of cell B's damping copy, so the integrators see g (U - V2) and (3/2) g (V1 - V2). At DC therefore I1 = I2 = IU, and all three cells work at the same Ix/Io whatever their law, so Q = sqrt(1.5 C2/C1)/1.5 and f0 = g/(2 pi C2) in node totals (Q = 2/3 at C1 = 1.5 C2; the sized totals at tt are 1.56 and 0.56 pF, a static Q of 0.49 in the model bench of the CI run of commit 95eb889, raised by the cells' own lags in the response). The cutoff therefore follows sqrt(Io), and Io is set by the tuning code and the fine trim. At code 0 the cells run in weak inversion (inversion coefficient near 0.6), at code 12 near 3.5 and at code 63 near 20 (doc/headroom.rst).
 
-Each PMOS copy in sqlaw is a diode with a cascode on vcp, so it can carry only a few times Io before the diode runs out of source-drain voltage, and the current that a cell sees stops rising there. At the top codes cell C runs out of headroom first: at ss_000C_1v71, code 63 and fine 15 its output peaks near I1 = 1.5 Io and falls beyond, where a second DC state with v1 at the supply and v2 below the input, in which the filter passes nothing, could form. The I1 copy's cascodes are therefore narrow, w=3 of 8 below code 38 and w=2 from code 38 up (where Icm is held), so I1 stops near 8 Io at code 0 and near 2 Io at the top codes (11.6 uA at that corner). With v1 forced anywhere from 0.78 V to the supply, v2 then stays at least 100 mV above the input there, and at least 220 mV from 0.9 V up (v1 sweep with the trim codes Vc 13 and fine 15 on a deck of the clean-clone CI run of commit bc42a3f, hand run, extracted core, mismatch-free; see doc/failure_loop_latch.rst). At code 0 the cells run in weak inversion, where a cell's output peaks near Ix = 4 Io and falls beyond. Because cell C's turn copies 3:2, I1 sits at IU (0.375 Io with the input at vcm), well below that peak. On two of 30 mismatch samples cell C's output still fell below the level that v2 needs beyond about 10 Io, and the stop near 8 Io keeps v1 out of that region (v1 sweeps on the offset bench's samples, hand runs, extracted core).
+Each PMOS copy in sqlaw is a diode with a cascode on vcp, so it can carry only a few times Io before the diode runs out of source-drain voltage, and the current that a cell sees stops rising there. At the top codes cell C runs out of headroom first: at ss_000C_1v71, code 63 and fine 15 its output peaks near I1 = 1.5 Io and falls beyond, where a second DC state with v1 at the supply and v2 below the input, in which the filter passes nothing, could form. The I1 copy's cascodes are therefore narrow, w=3 of 8 below code 38 and w=2 from code 38 up (where Icm is held), so I1 stops near 8 Io at code 0 and near 2 Io at the top codes (11.6 uA at that corner). With v1 forced anywhere from 0.78 V to the supply, v2 then stays at least 100 mV above the input there, and at least 220 mV from 0.9 V up (v1 sweep with the trim codes Vc 13 and fine 15 on a deck of the clean-clone CI run of commit bc42a3f, hand run, extracted core, mismatch-free; see doc/failure_loop_latch.rst). At code 0 the cells run in weak inversion, where a cell's output peaks near Ix = 4 Io and falls beyond. Because cell C's turn copies 3:2, I1 sits at IU (0.375 Io with the input at vcm), well below that peak. With the input at vcm every one of the offset bench's 30 samples then has one DC state at code 0 (v1 ramped with v2 held at the input, hand runs on those samples, extracted core). With the input held at vcm + 20 or vcm + 50 mV two of them do not: cell C's largest output there lies below what v2 needs, and v1 settles at the supply (held bench, rows held_latch and held_offset, in the pending list; doc/failure_loop_latch.rst).
 
 ## Geometric-mean cell
 
