@@ -211,7 +211,7 @@ model/ is the filter's two state equations with every law and response taken fro
 Unmet limits
 ------------
 
-These rows miss in the clean-clone CI run of commit 95eb889 (extracted core) and stand in the pending list with their best figures. Each has a design note in doc/ with the attempts made.
+These rows miss in the clean-clone CI run of commit 3c3c9c6 (extracted core), which reads every figure of the run of commit 95eb889 again and adds the held rows, and stand in the pending list with their best figures. Each has a design note in doc/ with the attempts made.
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +229,7 @@ These rows miss in the clean-clone CI run of commit 95eb889 (extracted core) and
      - 8 and 21 of 30 mismatch samples outside the row at code 0
      - a clamped cell at the step's -50 mV end (doc/failure_code0_mismatch_clamp.rst)
    * - held_latch, held_offset
-     - 2 of 30 mismatch samples with v1 at the supply at code 0 with the input held at vcm + 20 and + 50 mV, -39.4 mV at 3 sigma at + 50 mV (held bench, signoff sim of commit 8c7c5ff's design)
+     - 2 of 30 mismatch samples with v1 at the supply at code 0 with the input held at vcm + 20 and + 50 mV, -39.4 mV at 3 sigma at + 50 mV (held bench)
      - cell C's largest output on those samples lies below what v2 needs, from the weak-inversion mismatch of the cells' copies (doc/failure_loop_latch.rst)
    * - noise (stretch)
      - 844 to 1127 uVrms

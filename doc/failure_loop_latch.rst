@@ -155,9 +155,12 @@ commit 8c7c5ff, samples 14 and 21 end with v1 within 17 and 22 mV of the supply
 at + 20 mV and within 15 mV at + 50 mV, and their outputs end up to 13.9 mV
 (+ 20 mV) and 42.7 mV (+ 50 mV) below the mismatch-free part's. Row held_latch reads 2 of 30
 at both levels and row held_offset -39.4 mV at three sigma at + 50 mV (signoff
-sim at tt_027C_1v80, extracted core). With the input at vcm - 50 mV, sample 11
+sim at tt_027C_1v80 and the clean-clone CI run of commit 3c3c9c6, extracted
+core). With the input at vcm - 50 mV, sample 11
 ends with v1 at 25 mV and its output 37 mV above the mismatch-free part's
-(same bench, hand run).
+(same bench, hand run). At ss_000C_1v71 the same bench latches 2 of 30 at
++ 20 mV and 5 of 30 at + 50 mV, and at ff_070C_1v89 1 and 2 of 30 (hand
+runs on the same samples).
 
 Cause. With v2 held at the input by a source and v1 ramped (hand runs of the
 offset bench's sample decks at tt_027C_1v80, code 0, extracted core), the three

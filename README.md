@@ -104,8 +104,10 @@ Every row of the specification and the project's own rows, from the last full si
 | ramp_recovery | min -5, max 5 | mV | -0.0006 to 0 | 0 to 0.0002 | 0 to 0 | met |
 | excursion_recovery | min -5, max 5 | mV | -0.0006 to 0.0001 | -0.0001 to 0.0004 | -0.0001 to 0.0001 | met |
 | offset_codes | min -15, max 15 | mV | -8.733 to 9.353 | not required | not required | met |
+| held_latch | max 0 |  | 0 to 1 | not required | not required | missed |
+| held_offset | min -15, max 15 | mV | -39.35 to 36.7 | not required | not required | missed |
 
-Figures from the full sign-off run of `.ci/run` on a clean clone of commit 95eb889 (2026-12-25, 01:07 to 01:36 UTC, with a copy of shared/ beside it and an empty HOME, 28 min 50 s for the whole of `.ci/run` on 8 cores, with one hand simulation running beside it for its first minutes), every figure on the extracted core: gm_core alone, extracted from its layout with its capacitance (configured in values.csv); gm_core extracted from its layout with its capacitance, the other blocks from their schematics (schematic in values.csv).
+Figures from the full sign-off run of `.ci/run` on a clean clone of commit 3c3c9c6 (2026-12-25, 07:10 to 07:31 UTC, with a copy of shared/ beside it and an empty HOME, 21 min 10 s for the whole of `.ci/run` on 8 cores), every figure on the extracted core: gm_core alone, extracted from its layout with its capacitance (configured in values.csv); gm_core extracted from its layout with its capacitance, the other blocks from their schematics (schematic in values.csv).
 
 Only rows printed as met are met. The rows that miss stand in signoff/pending, which CI prints, each with its best figure and the note in doc/ that records its attempts, together with the open design items of the review. The three planted faults were caught in the run: the servo input filter bypassed (row stopband, 15.5 to 16.1 dB), the integ copy of cell C drawn twice its size (row fc_typical, 2.09 MHz) and a gate drawn on the wrong net in the core (LVS). Design failures met so far are described in doc/, the review table is doc/design_review.rst, the headroom table doc/headroom.rst, the crossings doc/crossings.rst and the spread of the cutoff between the processes doc/spread_table.rst.
 
