@@ -118,7 +118,7 @@ Each cutoff is the -3 dB point against the passband gain at a fixed frequency, a
 
 Row offset is read at tuning code 12 with mid-scale trim, on 30 mismatch samples at tt_027C_1v80. The project's row offset_codes holds the same limit at codes 0 and 63 on the same samples. In the clean-clone CI run of commit 95eb889 (extracted core) the three codes read -8.7 to +9.3 mV (code 12), -8.7 to +9.4 mV (code 0) and -8.7 to +9.2 mV (code 63) at mean -/+ 3 sigma.
 
-Rows held_latch and held_offset hold the input at vcm + 20 and vcm + 50 mV at code 0 from a 10 us supply ramp on the same samples and read each part 2.5 ms later. On samples 14 and 21 v1 settles at the supply and the output does not follow the input (Unmet limits).
+Rows held_latch and held_offset hold the input at vcm + 20 and vcm + 50 mV at code 0 from a 10 us supply ramp on the same samples and read each part 2.5 ms later. On samples 14 and 21 v1 settles at the supply and the output does not follow the input (held bench, clean-clone CI run of commit 3c3c9c6, extracted core; Unmet limits).
 
 .. include:: datasheet_tables.rst
    :end-before: .. _trim-figures:

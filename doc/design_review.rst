@@ -653,6 +653,6 @@ The change that turns cell C's output into C2 through a 3:2 copy, with C1 and C2
    * - R48
      - Code 0, input held at vcm + 20 or + 50 mV on mismatch samples: v1 settles at the supply
      - serious
-     - Larger copies, a 2:1 turn; none kept
-     - held bench, 30 samples
-     - 2 of 30 latched; in pending
+     - Larger copies, 2:1 turn; none kept
+     - held bench
+     - 2 of 30 latched (CI run of 3c3c9c6); in pending
